@@ -1,0 +1,260 @@
+#!/usr/bin/env tclsh
+# Figures of one bench run: tclsh scripts/post.tcl BENCH [RUN_FOLDER]
+#
+# Prints "name = value" lines for signoff, and exits non-zero with a message
+# when a point cannot be read.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval post {
+    variable output stdout
+}
+
+proc post::figure {name value} {
+    variable output
+    puts $output [format "%s = %.6g" $name $value]
+}
+
+proc post::corner_value {name} {
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists ::env($variable)] || ![string is double -strict $::env($variable)]} {
+        error "$variable is not set to a number"
+    }
+    return $::env($variable)
+}
+
+# Rising edge of CAL_DONE, which must come before the first point read.
+proc post::calibration_end {table vddl} {
+    set times [measure::column $table time]
+    return [measure::crossing $times [measure::column $table v(cal_done)] [expr {$vddl / 2}] rise]
+}
+
+proc post::inputs {table prefix} {
+    set columns {}
+    foreach k {1 2 3 4} {
+        lappend columns [measure::column $table v($prefix$k)]
+    }
+    return $columns
+}
+
+# Output minus the lowest pin at time t, in mV, after checking that the output
+# moved less than 'drift' volts over the 'window' before t.
+proc post::settled_error {table t window drift} {
+    set times [measure::column $table time]
+    set out [measure::column $table v(out)]
+    set now [measure::value_at $times $out $t]
+    set before [measure::value_at $times $out [expr {$t - $window}]]
+    if {abs($now - $before) > $drift} {
+        error [format "output still moving at %.3f us: %.3f mV in the last %.1f us" \
+            [expr {$t * 1e6}] [expr {($now - $before) * 1e3}] [expr {$window * 1e6}]]
+    }
+    set lowest [measure::lowest_at $times [inputs $table in] $t]
+    return [expr {($now - $lowest) * 1e3}]
+}
+
+# ---- benches
+
+proc post::function {folder} {
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder function.dat]]
+    set times [measure::column $table time]
+    set done [calibration_end $table $vddl]
+    set release [measure::crossing $times [measure::column $table v(rst_n)] [expr {$vddl / 2}] rise]
+    set edges [measure::crossings $times [measure::column $table v(clk)] [expr {$vddl / 2}] rise $release $done]
+    figure cal_cycles [llength $edges]
+
+    foreach input {1 2 3 4} {
+        set magnitude 0
+        foreach bit {4 3 2 1 0} {
+            set level [measure::bit_at $times [measure::column $table v(t${input}_$bit)] [lindex $times end] $vddl]
+            set magnitude [expr {2 * $magnitude + $level}]
+        }
+        set sign [measure::bit_at $times [measure::column $table v(t${input}_5)] [lindex $times end] $vddl]
+        figure code$input [expr {$sign ? -$magnitude : $magnitude}]
+    }
+
+    set end [lindex $times end]
+    set out [measure::column $table v(out)]
+    set columns [inputs $table in]
+    for {set t $done} {$t <= $end} {set t [expr {$t + 1e-6}]} {
+        set error [expr {([measure::value_at $times $out $t] - [measure::lowest_at $times $columns $t]) * 1e3}]
+        figure error_mv $error
+    }
+
+    set power [measure::average $times [measure::column $table power] [expr {$done + 5e-6}] $end]
+    figure power_mw [expr {$power * 1e3}]
+}
+
+proc post::static {folder} {
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder static.dat]]
+    set times [measure::column $table time]
+    set done [calibration_end $table $vddl]
+    set points [measure::plateaus $times [inputs $table src] 4e-6]
+    if {[llength $points] != 28} {
+        error "found [llength $points] points of the staircase, not 28"
+    }
+    foreach point $points {
+        lassign $point start end
+        if {$end < $done + 3e-6} {
+            error [format "point ending at %.3f us comes before calibration ended at %.3f us" \
+                [expr {$end * 1e6}] [expr {$done * 1e6}]]
+        }
+        figure error_mv [settled_error $table $end 1e-6 50e-6]
+    }
+}
+
+proc post::tie {folder} {
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder tie.dat]]
+    set times [measure::column $table time]
+    set done [calibration_end $table $vddl]
+    set sources [inputs $table src]
+    set points [measure::plateaus $times $sources 5e-6]
+    if {[llength $points] != 9} {
+        error "found [llength $points] levels of the tie bench, not 9"
+    }
+    set single {}
+    foreach point $points {
+        lassign $point start end
+        if {$end < $done + 3e-6} {
+            error "a tie level comes before calibration ended"
+        }
+        set lowest [measure::lowest_at $times $sources $end]
+        set tied 0
+        foreach source $sources {
+            if {abs([measure::value_at $times $source $end] - $lowest) < 1e-6} {
+                incr tied
+            }
+        }
+        set error [settled_error $table $end 2e-6 20e-6]
+        if {$tied == 1} {
+            set single $error
+        } elseif {$tied in {2 4}} {
+            if {$single eq {}} {
+                error "a tie of $tied comes before its single winner"
+            }
+            figure shift_mv [expr {$error - $single}]
+        } else {
+            error "a level with $tied inputs tied"
+        }
+    }
+}
+
+# BIAS_OK on a 1 ms VDD ramp: the supply where it rises, its level while VDD is
+# under 2 V, and how far the error moves from that supply to the full one.
+proc post::supply {folder} {
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder supply.dat]]
+    set times [measure::column $table time]
+    set vdd [measure::column $table v(vdd)]
+    set ok [measure::column $table v(bias_ok)]
+    set out [measure::column $table v(out)]
+    set in [measure::column $table v(in1)]
+    set rise [measure::crossing $times $ok [expr {$vddl / 2}] rise]
+    figure bias_ok_v [measure::value_at $times $vdd $rise]
+
+    set early 0.0
+    foreach v $vdd level $ok {
+        if {$v < 2.0} {
+            set early [expr {max($early, $level)}]
+        }
+    }
+    figure low_v $early
+
+    set end [lindex $times end]
+    set at_rise [expr {[measure::value_at $times $out $rise] - [measure::value_at $times $in $rise]}]
+    set at_end [expr {[measure::value_at $times $out $end] - [measure::value_at $times $in $end]}]
+    figure shift_mv [expr {($at_rise - $at_end) * 1e3}]
+}
+
+proc post::pretrim {folder} {
+    set table [measure::read_table [file join $folder pretrim.dat]]
+    set out [lindex [measure::column $table v(out)] 0]
+    set in [lindex [measure::column $table v(in1)] 0]
+    figure error_mv [expr {($out - $in) * 1e3}]
+}
+
+proc post::step {folder} {
+    set table [measure::read_table [file join $folder step.dat]]
+    set times [measure::column $table time]
+    set source [measure::column $table v(src1)]
+    set out [measure::column $table v(out)]
+    # each step starts where its source leaves the old level
+    set down_start [measure::crossing $times $source 0.7999 fall]
+    set up_start [measure::crossing $times $source 0.3001 rise $down_start]
+    # final value at the end of each 10 us plateau
+    set down_final [measure::value_at $times $out [expr {$up_start - 10e-9}]]
+    set up_final [measure::value_at $times $out [lindex $times end]]
+    figure settle_ns [expr {[measure::settle_time $times $out $down_start $down_final 2e-3 [expr {$up_start - 10e-9}]] * 1e9}]
+    figure settle_ns [expr {[measure::settle_time $times $out $up_start $up_final 2e-3] * 1e9}]
+}
+
+proc post::loop {folder} {
+    foreach case {single tie} {
+        set voltage [measure::read_table [file join $folder loop_${case}_voltage.dat]]
+        set current [measure::read_table [file join $folder loop_${case}_current.dat]]
+        set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
+        lassign [measure::phase_margin $loop] unity margin
+        figure phase_margin_deg $margin
+        figure unity_${case}_mhz [expr {$unity * 1e-6}]
+    }
+}
+
+proc post::psrr {folder} {
+    foreach case {low middle high} {
+        set table [measure::read_table [file join $folder psrr_$case.dat]]
+        set frequency [measure::column $table frequency]
+        figure dc_db [expr {-[measure::db_at $table v(out) [lindex $frequency 0]]}]
+        figure f1mhz_db [expr {-[measure::db_at $table v(out) 1e6]}]
+    }
+}
+
+proc post::trim {folder} {
+    foreach input {1 2 3 4} {
+        set table [measure::read_table [file join $folder trim$input.dat]]
+        set curve [dict create]
+        foreach code [measure::column $table v-sweep] out [measure::column $table v(out)] {
+            dict set curve [expr {int(round($code))}] $out
+        }
+        for {set code -31} {$code <= 31} {incr code} {
+            if {![dict exists $curve $code]} {
+                error "input $input has no point at code $code"
+            }
+        }
+        set zero [dict get $curve 0]
+        # the two signs must move the output opposite ways, or a magnitude hides it
+        if {([dict get $curve 31] - $zero) * ([dict get $curve -31] - $zero) >= 0} {
+            error "input $input: codes +31 and -31 move the output the same way"
+        }
+        figure range_mv [expr {abs([dict get $curve 31] - $zero) * 1e3}]
+        figure range_mv [expr {abs([dict get $curve -31] - $zero) * 1e3}]
+        set largest 0.0
+        for {set code -31} {$code < 31} {incr code} {
+            set step [expr {abs([dict get $curve [expr {$code + 1}]] - [dict get $curve $code]) * 1e3}]
+            set largest [expr {max($largest, $step)}]
+        }
+        figure step_mv $largest
+    }
+}
+
+# ---- main
+
+if {[info script] eq $::argv0} {
+    lassign $argv bench folder
+    if {$folder eq {} && [info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {$bench eq {} || $folder eq {}} {
+        puts stderr "usage: post.tcl BENCH RUN_FOLDER"
+        exit 2
+    }
+    if {[info commands post::$bench] eq {}} {
+        puts stderr "post.tcl: no bench $bench"
+        exit 2
+    }
+    if {[catch {post::$bench $folder} message]} {
+        puts stderr "post.tcl $bench: $message"
+        exit 1
+    }
+}
