@@ -141,6 +141,19 @@ Timestep too small at a clock edge
    delay past its own time when output comes back late, and with 1 ns that cut
    was too fine. A 10 ns clock-to-output delay removed it.
 
+Timestep too small again after the trim DAC and bias rework
+   With the reworked trim DAC, bias cell and comparator power-down clamps, seven
+   function, static and tie runs at typical and fast stopped with
+   'timestep too small' between 35 and 45 us, during calibration, mostly at the
+   exact start of a clock edge. BIAS_OK stayed high throughout, so the
+   sequencer was not restarted. Other d_cosim delays (5 and 20 ns), a slower
+   bridge input, an ideal clock for the sequencer, a smooth clock without
+   breakpoints and the trapezoidal method each still stopped in at least one
+   run. Output bridges with 5 ns edges in place of 1 ns ran both the
+   typical and the fast function bench through the whole calibration (to
+   85 us). These were single runs at each setting, so the cause is not pinned
+   down, and a stop at another edge remains possible.
+
 A clock toggling VDD-side gates after calibration
    The comparator's clock level shifter and latch gate toggled every cycle after
    calibration, which cost about 160 time steps a cycle for the whole 200 us of

@@ -1,5 +1,5 @@
-* dhomax_seq in d_cosim; each output leaves through a 1.2 V bridge with 1 ns
-* edges and 1 kOhm, about a small standard cell's drive
+* dhomax_seq in d_cosim; each output leaves through a 1.2 V bridge with 5 ns
+* edges and 1 kOhm, about a small standard cell driving the macro's pin wiring
 
 .subckt bench_sequencer VDDL VSS CLK RST_N BIAS_OK CMP_OUT
 + T1_5 T1_4 T1_3 T1_2 T1_1 T1_0 T2_5 T2_4 T2_3 T2_2 T2_1 T2_0
@@ -26,7 +26,9 @@ aoutputs [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
 + [a1_5 a1_4 a1_3 a1_2 a1_1 a1_0 a2_5 a2_4 a2_3 a2_2 a2_1 a2_0
 + a3_5 a3_4 a3_3 a3_2 a3_1 a3_0 a4_5 a4_4 a4_3 a4_2 a4_1 a4_0
 + acal asel3 asel2 asel1 asel0 aen aswap adone] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+* With 1 ns edges, ngspice stopped with 'timestep too small' during calibration
+* in most runs of the current cells; 5 ns edges ran through.
+.model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n
 
 * output drive
 rd1_5 a1_5 T1_5 1k

@@ -40,17 +40,33 @@ input device's gate. It repeats the search with the comparator inputs exchanged 
 rounds the mean of the two codes, so the comparator's own offset cancels. CAL_DONE
 rises two clocks after the inputs return to their pins and means that OUT is valid.
 The sequencer starts over whenever BIAS_OK falls, and BIAS_OK needs both the bias
-current and about 2.6 V or more on VDD.
+current and about 2.7 V or more on VDD (2.72 V at typical in the supply bench).
 
 ## Results
 
-Figures are from ngspice runs of the schematic (no layout is drawn yet), made by
-`signoff run signoff/dhomax.toml` unless the row names another run. The corners are
+Figures are from ngspice runs of the schematic (no layout is drawn yet). The corners are
 typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs)
 and fast (ff, 3.6 V, 125 C, bcs). The list of rows that are still open, with their
 best figures, is signoff/pending.
 
-RESULTS_TABLE
+Only the loop and psrr rows below were run on the current cells, by
+`signoff sim signoff/dhomax.toml BENCH --corner tt` (schematic). The function and
+step figures at typical and fast come from the same command on the cells before
+the trim DAC, bias and comparator rework, and are shown to give the expected
+size only. No whole `signoff run` has finished on the current cells yet, so the
+slow corner, the static and tie benches and the mismatch seeds have no figure.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt | -3 to 3 mV | -0.59 to 0.45 mV | function, tt, earlier cells, schematic |
+| function | -3 to 3 mV | -0.22 to 0.69 mV at fast | function, fast, earlier cells, schematic |
+| power | at most 0.6 mW | 0.285 mW | function, tt, earlier cells, schematic |
+| settling | at most 500 ns | 213 and 242 ns | step, tt, earlier cells, schematic |
+| phase_margin | at least 55 deg | 73.8 (one winner), 81.0 (tie of four) | loop, tt, schematic |
+| psrr_dc | at least 50 dB | 108.3 to 121.6 dB | psrr, tt, schematic |
+| psrr_1mhz | at least 20 dB | 45.2 to 46.7 dB | psrr, tt, schematic |
+| late_supply_threshold | at most 2.9 V | 2.72 V | supply, tt, before the comparator clamps, schematic |
+| error, tie_shift, trim_range, trim_step, pretrim_error | | not measured yet | |
 
 ## Using it
 
@@ -70,7 +86,7 @@ and the tests:
     make test
 
 `make check` runs `signoff run` on every configuration in signoff/, which is what
-CI does after the tests (.ci/run). A whole run takes tens of minutes on eight cores.
+CI does after the tests (.ci/run). A whole run takes well over an hour on eight cores.
 
 | Path | Contents |
 |---|---|
