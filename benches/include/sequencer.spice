@@ -27,7 +27,7 @@ aoutputs [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
 + a3_5 a3_4 a3_3 a3_2 a3_1 a3_0 a4_5 a4_4 a4_3 a4_2 a4_1 a4_0
 + acal asel3 asel2 asel1 asel0 aen aswap adone] bridge_out
 * With 1 ns edges, ngspice stopped with 'timestep too small' during calibration
-* in most runs of the current cells; 5 ns edges ran through.
+* in seven runs; 5 ns edges ran through in the two runs tried (tt and fast).
 .model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n
 
 * output drive
