@@ -154,8 +154,55 @@ Timestep too small again after the trim DAC and bias rework
    85 us). These were single runs at each setting, so the cause is not pinned
    down, and a stop at another edge remains possible.
 
+Timestep too small in most calibrating runs of a whole sign-off (not fixed)
+   The first whole `signoff run` on the current cells (commit 4cf5c9e,
+   schematic, 24 December) stopped with 'timestep too small' in all six static
+   runs, all three tie runs and the typical supply run. The function bench ran
+   through at typical and fast. The stops fall at 35 to 68 us, each on the first
+   step out of the breakpoint where a clock rising edge starts. The official CI
+   run of the same commit stopped the static run at typical, seed 1, at the same
+   68 us, so the stops repeat exactly from run to run.
+
+   Read from a rerun of the static deck at typical, seed 2, with every node saved
+   (stop at 37 us): the last accepted step is the 8 ns step onto the edge after
+   a quiet 100 ns step. The comparator decided at the falling edge half a
+   microsecond before, and no node was moving. The digital event lists show no
+   event near 37 us. Each cut step fails down to the smallest step, so this is
+   Newton failing from a settled state, not a step too coarse for a fast edge.
+   The same deck with the KLU solver, with a 0.1 fF shunt capacitance on every
+   node (cshunt), with 100 Newton iterations a step (itl4), with breakpoints
+   merged within 0.1 ns (minbreak) and with the trapezoidal method each stopped
+   at the same edge or one two microseconds earlier.
+
+   The supply bench has no sequencer and no XSPICE model, and its typical run
+   stopped too, 28 s into the run, as BIAS_OK's detector with hysteresis
+   flipped near 2.72 V, with node vdd blamed. So the fault is in the analog
+   solution of these cells, not in d_cosim. The supply deck at typical with VDD's
+   ramp lengthened by 0 to 9 us in 1 us steps stopped in 2 of 10 runs. The
+   typical, default-tolerance (reltol 1e-3), trapezoidal and 100 ns maximum-step
+   variants of the run that stopped each ran through, which shows only how much
+   a stop depends on where the steps fall.
+
+   Not tried yet, and next: every cap_cmim of the kit puts 55 mOhm in series with
+   its capacitor, a 55 fs time constant on an internal node beside the 1 pF
+   Miller and decoupling capacitors; whether that node or a positive feedback
+   loop (BIAS_OK's hysteresis, the SR latch, the level shifters) is what Newton
+   cannot settle is open. The rows judged by the static, tie and supply benches
+   are in signoff/pending until this is fixed.
+
 A clock toggling VDD-side gates after calibration
    The comparator's clock level shifter and latch gate toggled every cycle after
    calibration, which cost about 160 time steps a cycle for the whole 200 us of
    the function bench, besides the switching noise next to the selector. The
    clock is now gated on VDDL ahead of its level shifter, in dhomax_clockgate.
+
+Trim sweep too slow at the slow corner (not fixed)
+   The trim bench is a DC sweep of every code, and each code flips the
+   level shifters of its bits, so nearly every point needs dynamic gmin
+   stepping: about 10 s a point at typical and fast (40 to 45 minutes for the
+   252 points). At slow, -40 C, the same sweep also warns of a singular matrix at
+   dhomax_core's Miller nulling node z1, which in DC hangs only on its rppd
+   resistor, and it had done 33 of the 252 points after 28 minutes of the whole
+   run of 24 December, so it cannot finish inside the bench's 90-minute limit.
+   A form of the bench that steps the codes in one transient, or that holds
+   the level shifters' states between points, is next.

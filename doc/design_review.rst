@@ -100,7 +100,10 @@ row says that it is not made yet.
      - supply bench, rows late_supply_threshold, late_supply_low and
        late_supply_shift of the project's configuration (a 1 ms VDD ramp:
        where BIAS_OK rises, that it is low below 2 V, and that the output at
-       the threshold is within 1 mV of its value at full supply). The restart
+       the threshold is within 1 mV of its value at full supply). In the
+       whole run of commit 4cf5c9e the slow and fast runs meet the three rows
+       and the typical run stops with 'timestep too small' at 823.5 us, so
+       the rows are in the pending list. The restart
        on a BIAS_OK fall mid-calibration is in the sequencer RTL; its bench
        case is not made yet (pending, sequencer_logic_checks).
    * - 12

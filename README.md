@@ -44,29 +44,37 @@ current and about 2.7 V or more on VDD (2.72 V at typical in the supply bench).
 
 ## Results
 
-Figures are from ngspice runs of the schematic (no layout is drawn yet). The corners are
-typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs)
-and fast (ff, 3.6 V, 125 C, bcs). The list of rows that are still open, with their
-best figures, is signoff/pending.
+Figures are from one whole `signoff run signoff/dhomax.toml` of commit 4cf5c9e on
+the schematic (no layout is drawn yet), on 24 December; the cells and benches have
+not changed since. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 C, bcs). The list of
+rows that are still open, with their best figures, is signoff/pending.
 
-Only the loop and psrr rows below were run on the current cells, by
-`signoff sim signoff/dhomax.toml BENCH --corner tt` (schematic). The function and
-step figures at typical and fast come from the same command on the cells before
-the trim DAC, bias and comparator rework, and are shown to give the expected
-size only. No whole `signoff run` has finished on the current cells yet, so the
-slow corner, the static and tie benches and the mismatch seeds have no figure.
+Most runs that calibrate stop with 'timestep too small' during calibration: all
+six static runs, all three tie runs, the function run at slow and the supply run
+at typical. Those rows have no figure there, and are open; Design failures,
+Benches, says what is known of the stops.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners with a figure |
 |---|---|---|---|
-| function_tt | -3 to 3 mV | -0.59 to 0.45 mV | function, tt, earlier cells, schematic |
-| function | -3 to 3 mV | -0.22 to 0.69 mV at fast | function, fast, earlier cells, schematic |
-| power | at most 0.6 mW | 0.285 mW | function, tt, earlier cells, schematic |
-| settling | at most 500 ns | 213 and 242 ns | step, tt, earlier cells, schematic |
-| phase_margin | at least 55 deg | 73.8 (one winner), 81.0 (tie of four) | loop, tt, schematic |
-| psrr_dc | at least 50 dB | 108.3 to 121.6 dB | psrr, tt, schematic |
-| psrr_1mhz | at least 20 dB | 45.2 to 46.7 dB | psrr, tt, schematic |
-| late_supply_threshold | at most 2.9 V | 2.72 V | supply, tt, before the comparator clamps, schematic |
-| error, tie_shift, trim_range, trim_step, pretrim_error | | not measured yet | |
+| function_tt | -3 to 3 mV | -0.59 to 0.45 mV | tt |
+| function | -3 to 3 mV | -0.59 to 0.45 mV (tt), -0.22 to 0.69 mV (fast) | tt, fast; slow stops at 35 us |
+| power | at most 0.6 mW | 0.283 mW | tt |
+| error | -3 to 3 mV (stretch 1.5 mV) | none | every run stops |
+| tie_shift | -2 to 2 mV | none | every run stops |
+| pretrim_error (stretch, no limit) | | 3 sigma of 40 seeds: -9.24 to 8.21 mV | tt |
+| settling | at most 500 ns | 204 to 242 ns | all |
+| phase_margin | at least 55 deg | 67.6 to 84.2 deg | all |
+| psrr_dc | at least 50 dB | 95.6 to 133.1 dB | all |
+| psrr_1mhz | at least 20 dB (stretch 30 dB) | 44.8 to 46.7 dB | all |
+| trim_range | at least 15 mV | 19.76 to 19.84 mV (tt), 20.44 to 20.49 mV (fast) | tt, fast; slow cannot finish in 90 minutes |
+| trim_step | at most 1 mV | 0.64 mV (tt), 0.66 mV (fast) | tt, fast |
+| late_supply_threshold | at most 2.9 V | 2.79 V (slow), 2.66 V (fast) | slow, fast; tt stops at 823.5 us |
+| late_supply_low | at most 0.3 V | under 1 uV | slow, fast |
+| late_supply_shift | -1 to 1 mV | 0.011 mV (slow), 0.027 mV (fast) | slow, fast |
+
+The calibration took 70 clock cycles at typical and 69 at fast from RST_N release,
+and left codes of -1, 0, 0, 0 at typical and all zero at fast.
 
 ## Using it
 
@@ -86,7 +94,8 @@ and the tests:
     make test
 
 `make check` runs `signoff run` on every configuration in signoff/, which is what
-CI does after the tests (.ci/run). A whole run takes well over an hour on eight cores.
+CI does after the tests (.ci/run). A whole run took 6888 s in CI for commit 4cf5c9e. The trim sweep at the slow
+corner cannot finish inside its 90-minute limit (signoff/pending).
 
 | Path | Contents |
 |---|---|
