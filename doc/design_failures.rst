@@ -159,8 +159,8 @@ Timestep too small in most calibrating runs of a whole sign-off (not fixed)
    schematic, 24 December) stopped with 'timestep too small' in all six static
    runs, all three tie runs and the typical supply run. The function bench ran
    through at typical and fast. The stops fall at 35 to 68 us, each on the first
-   step out of the breakpoint where a clock rising edge starts. The official CI
-   run of the same commit stopped the static run at typical, seed 1, at the same
+   step out of the breakpoint where a clock rising edge starts. The CI run of
+   the same commit stopped the static run at typical, seed 1, at the same
    68 us, so the stops repeat exactly from run to run.
 
    Read from a rerun of the static deck at typical, seed 2, with every node saved
@@ -172,23 +172,25 @@ Timestep too small in most calibrating runs of a whole sign-off (not fixed)
    The same deck with the KLU solver, with a 0.1 fF shunt capacitance on every
    node (cshunt), with 100 Newton iterations a step (itl4), with breakpoints
    merged within 0.1 ns (minbreak) and with the trapezoidal method each stopped
-   at the same edge or one two microseconds earlier.
+   at the same edge or at one two microseconds earlier.
 
    The supply bench has no sequencer and no XSPICE model, and its typical run
    stopped too, 28 s into the run, as BIAS_OK's detector with hysteresis
    flipped near 2.72 V, with node vdd blamed. So the fault is in the analog
    solution of these cells, not in d_cosim. The supply deck at typical with VDD's
-   ramp lengthened by 0 to 9 us in 1 us steps stopped in 2 of 10 runs. The
-   typical, default-tolerance (reltol 1e-3), trapezoidal and 100 ns maximum-step
-   variants of the run that stopped each ran through, which shows only how much
+   ramp lengthened by 0 to 29 us in 1 us steps stopped in 2 of 30 runs. The
+   default-tolerance (reltol 1e-3), trapezoidal and 100 ns maximum-step
+   variants of the first run that stopped each ran through, which shows only how much
    a stop depends on where the steps fall.
 
-   Not tried yet, and next: every cap_cmim of the kit puts 55 mOhm in series with
-   its capacitor, a 55 fs time constant on an internal node beside the 1 pF
-   Miller and decoupling capacitors; whether that node or a positive feedback
-   loop (BIAS_OK's hysteresis, the SR latch, the level shifters) is what Newton
-   cannot settle is open. The rows judged by the static, tie and supply benches
-   are in signoff/pending until this is fixed.
+   Every cap_cmim of the kit puts 55 mOhm in series with its capacitor. With a
+   copy of the kit's capacitor model without it, the same supply decks stopped
+   in the same 2 of 30 runs at the same times, so that node is not the cause.
+   20 fF on BIAS_OK's hysteresis nodes let both stopping runs through, and so
+   did 20 fF on two unrelated bias nodes, so this does not single out the
+   hysteresis loop either. The cause is open, and the rows judged by the
+   function, static, tie and supply benches are in signoff/pending until it is
+   fixed.
 
 A clock toggling VDD-side gates after calibration
    The comparator's clock level shifter and latch gate toggled every cycle after

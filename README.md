@@ -40,7 +40,8 @@ input device's gate. It repeats the search with the comparator inputs exchanged 
 rounds the mean of the two codes, so the comparator's own offset cancels. CAL_DONE
 rises two clocks after the inputs return to their pins and means that OUT is valid.
 The sequencer starts over whenever BIAS_OK falls, and BIAS_OK needs both the bias
-current and about 2.7 V or more on VDD (2.72 V at typical in the supply bench).
+current and about 2.7 V or more on VDD (2.79 V at slow and 2.66 V at fast in the
+whole run of commit 4cf5c9e, schematic; the typical run stops, see Results).
 
 ## Results
 
@@ -94,8 +95,9 @@ and the tests:
     make test
 
 `make check` runs `signoff run` on every configuration in signoff/, which is what
-CI does after the tests (.ci/run). A whole run took 6888 s in CI for commit 4cf5c9e. The trim sweep at the slow
-corner cannot finish inside its 90-minute limit (signoff/pending).
+CI does after the tests (.ci/run). A whole run took 6888 s in CI for commit
+4cf5c9e. The trim sweep at the slow corner cannot finish inside its 90-minute
+limit (signoff/pending).
 
 | Path | Contents |
 |---|---|
