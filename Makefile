@@ -1,7 +1,7 @@
 # dhomax build and checks
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 CELLS := dhomax_core dhomax_bias dhomax_calmux dhomax_trimdac dhomax_levelshift dhomax_preamp dhomax_latch dhomax_clockgate
@@ -49,3 +49,56 @@ test:
 
 clean:
 	rm -rf build
+
+# drawn core: Magic with the kit's generators, then EXTBlock over the resistors
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+all: layout
+
+layout: build/layout/dhomax_core.gds
+
+build/layout/dhomax_core.gds: layout/dhomax_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dhomax_core.tcl \
+	  < /dev/null > dhomax_core.log 2>&1 || { cat dhomax_core.log; exit 1; }
+	@test -s $@ || { cat build/layout/dhomax_core.log; echo "Magic wrote no $@"; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+layout-png: doc/dhomax_core_layout.png
+
+doc/dhomax_core_layout.png: build/layout/dhomax_core.gds layout/layout_png.py
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@
+
+# short benches at the crossings, outside CI, recorded in doc/crossings.rst
+CROSSINGS := ss_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs shifter
+CROSSING_BENCHES := step loop psrr trim
+CROSSING_JOBS ?= 3
+
+.PHONY: crossings crossings-tie
+# One signoff run a corner, so that each corner gets its own verdicts, and the
+# pretrim bench apart on the fewest mismatch samples that signoff runs (two),
+# because a run with samples repeats every bench on them. The report is
+# written whatever the verdicts, and a run that failed fails the target.
+crossings: all
+	@mkdir -p build/crossings
+	status=0; \
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_JOBS) -I CORNER sh -c \
+	  'signoff sim crossings/dhomax_crossings.toml $(CROSSING_BENCHES) --corner CORNER --samples 0 -j 1 \
+	   --out build/crossings/CORNER > build/crossings/CORNER.log 2>&1 || failed=1; \
+	   signoff sim crossings/dhomax_crossings.toml pretrim --corner CORNER --samples 2 -j 1 \
+	   --out build/crossings/CORNER-pretrim > build/crossings/CORNER-pretrim.log 2>&1 || failed=1; \
+	   exit $${failed:-0}' || status=1; \
+	tclsh crossings/report.tcl build/crossings $(CROSSINGS) > doc/crossings.rst || status=1; \
+	exit $$status
+
+# the tie bench on both mismatch seeds; it calibrates first, so each run is long
+crossings-tie: all
+	signoff sim crossings/dhomax_crossings.toml tie --corner tt,slow,fast --samples 2 -j $(CROSSING_JOBS) \
+	  --out build/crossings_tie
+
+# LU.b and wide-metal spacing on the drawn core, measured by the project's own script
+.PHONY: rules
+rules: layout
+	tclsh scripts/rules.tcl build/layout/dhomax_core.gds dhomax_core

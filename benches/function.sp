@@ -12,6 +12,10 @@ vsource4 src4 0 pwl(0 1.250 90u 1.250 170u 0.850 290u 1.150)
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
+* device is present. The sequencer's bridges need no tighter time steps than
+* the analog default, and with 7 the calibration runs about 1.6 times faster.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -11,24 +11,59 @@ xdut vdd 0 vddl in1 in2 in3 in4 out fb ibias vrefl vrefh
 vtian out fb dc 0 ac 1
 itian 0 fb dc 0 ac 0
 
-vsource1 src1 0 0.9
-vsource2 src2 0 1.5
-vsource3 src3 0 1.5
-vsource4 src4 0 1.5
+vsource1 src1 0 0.3
+vsource2 src2 0 0.9
+vsource3 src3 0 0.9
+vsource4 src4 0 0.9
 
+* Input 1 wins at 0.3, 0.9 and 1.5 V, alone with the others 0.6 V above and
+* then in a four-way tie. Each case takes a voltage and a current injection.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* one winner
+* KLU gives the same figures as the default solver, which spends most of a
+* cold run factoring the matrix.
+option klu
+
+* one winner at 0.3 V
+alter vtian acmag=1
+alter itian acmag=0
 ac dec 20 1 1g
-wrdata loop_single_voltage.dat v(out) v(fb)
+wrdata loop_single_low_voltage.dat v(out) v(fb)
 alter vtian acmag=0
 alter itian acmag=1
 ac dec 20 1 1g
-wrdata loop_single_current.dat i(vtian)
+wrdata loop_single_low_current.dat i(vtian)
+
+* four-way tie at 0.3 V
+alter vsource2 dc=0.3
+alter vsource3 dc=0.3
+alter vsource4 dc=0.3
+alter vtian acmag=1
+alter itian acmag=0
+ac dec 20 1 1g
+wrdata loop_tie_low_voltage.dat v(out) v(fb)
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 20 1 1g
+wrdata loop_tie_low_current.dat i(vtian)
+
+* one winner at 0.9 V
+alter vsource1 dc=0.9
+alter vsource2 dc=1.5
+alter vsource3 dc=1.5
+alter vsource4 dc=1.5
+alter vtian acmag=1
+alter itian acmag=0
+ac dec 20 1 1g
+wrdata loop_single_middle_voltage.dat v(out) v(fb)
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 20 1 1g
+wrdata loop_single_middle_current.dat i(vtian)
 
 * four-way tie at 0.9 V
 alter vsource2 dc=0.9
@@ -37,10 +72,37 @@ alter vsource4 dc=0.9
 alter vtian acmag=1
 alter itian acmag=0
 ac dec 20 1 1g
-wrdata loop_tie_voltage.dat v(out) v(fb)
+wrdata loop_tie_middle_voltage.dat v(out) v(fb)
 alter vtian acmag=0
 alter itian acmag=1
 ac dec 20 1 1g
-wrdata loop_tie_current.dat i(vtian)
+wrdata loop_tie_middle_current.dat i(vtian)
+
+* one winner at 1.5 V
+alter vsource1 dc=1.5
+alter vsource2 dc=2.1
+alter vsource3 dc=2.1
+alter vsource4 dc=2.1
+alter vtian acmag=1
+alter itian acmag=0
+ac dec 20 1 1g
+wrdata loop_single_high_voltage.dat v(out) v(fb)
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 20 1 1g
+wrdata loop_single_high_current.dat i(vtian)
+
+* four-way tie at 1.5 V
+alter vsource2 dc=1.5
+alter vsource3 dc=1.5
+alter vsource4 dc=1.5
+alter vtian acmag=1
+alter itian acmag=0
+ac dec 20 1 1g
+wrdata loop_tie_high_voltage.dat v(out) v(fb)
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 20 1 1g
+wrdata loop_tie_high_current.dat i(vtian)
 .endc
 .end

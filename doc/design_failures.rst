@@ -77,13 +77,30 @@ Latch offset
 
 Operating point of the comparator
    An early latch made the operating point of the whole macro fail under both
-   gmin and source stepping. At ss and -40 C the final preamplifier still fails
-   its operating point when its inputs are 0.5 V apart, since the drain on the
-   cut-off side is held only by leakage. The benches start with the comparator
-   disabled and its inputs close together.
+   gmin and source stepping. At ss and -40 C the preamplifier then still
+   failed its operating point with its inputs 0.5 V apart, which is how it
+   powers up, since the drain on the cut-off side was held only by leakage.
+   The bleeders of about 0.2 uA into each drain (see the convergence notes
+   under Benches) give that drain a defined current. The startup bench now
+   starts from that state at every corner: an operating point with the
+   comparator enabled and clocked and OUT 0.6 V below VREFL, then decisions
+   with OUT 0.6 V above, 50 mV below and 50 mV above VREFL.
 
 Trim DAC, level shifter and multiplexer
 ---------------------------------------
+
+First input trimmed while the sink bias was still coming up
+   Static seed 2 at typical ended with input 1 5.4 mV low at every level,
+   while inputs 2 to 4 were within 0.4 mV. During input 1's first search
+   VREFL sat 1.8 mV high and decayed over some 8 us, and OUT minus VREFL at a
+   fixed code drifted by 5 mV, so that search ended 16 codes off and the mean
+   8 codes off. The search had started 2.5 us after BIAS_OK rose, and the sink
+   reference VBNS of each trim DAC, 1.1 pF of sink gates fed by two unit
+   currents, needed about 5 us to come up. Until then the DAC's sources were
+   not matched by its sinks, and the difference flowed into M through the
+   multiplexer and into VREFL's 1 kOhm. VBNS is now fed by eight units into an
+   eight-unit diode, and the sequencer waits eight clocks after BIAS_OK before
+   it sets CAL.
 
 Carry step with small trim units
    Units of 1u/4u at 70 nA mismatch by 5.4 % (NMOS) and 2.5 % (PMOS) each,
@@ -154,43 +171,68 @@ Timestep too small again after the trim DAC and bias rework
    85 us). These were single runs at each setting, so the cause is not pinned
    down, and a stop at another edge remains possible.
 
-Timestep too small in most calibrating runs of a whole sign-off (not fixed)
-   The first whole `signoff run` on the current cells (commit 4cf5c9e,
-   schematic, 24 December) stopped with 'timestep too small' in all six static
-   runs, all three tie runs and the typical supply run. The function bench ran
-   through at typical and fast. The stops fall at 35 to 68 us, each on the first
-   step out of the breakpoint where a clock rising edge starts. The CI run of
-   the same commit stopped the static run at typical, seed 1, at the same
-   68 us, so the stops repeat exactly from run to run.
+Timestep too small in most calibrating runs of a whole sign-off (fixed)
+   The first whole `signoff run` on the first cells (commit 4cf5c9e,
+   schematic) stopped with 'timestep too small' in all six static runs, all
+   three tie runs, the slow function run and the typical supply run. The
+   stops fell at 35 to 68 us, on the first step after the breakpoint where a
+   rising clock edge starts, and at 823.5 us in the supply ramp.
 
-   Read from a rerun of the static deck at typical, seed 2, with every node saved
-   (stop at 37 us): the last accepted step is the 8 ns step onto the edge after
-   a quiet 100 ns step. The comparator decided at the falling edge half a
-   microsecond before, and no node was moving. The digital event lists show no
-   event near 37 us. Each cut step fails down to the smallest step, so this is
-   Newton failing from a settled state, not a step too coarse for a fast edge.
-   The same deck with the KLU solver, with a 0.1 fF shunt capacitance on every
-   node (cshunt), with 100 Newton iterations a step (itl4), with breakpoints
-   merged within 0.1 ns (minbreak) and with the trapezoidal method each stopped
-   at the same edge or at one two microseconds earlier.
+   We found the causes in a debugging deck that replays the sequencer's
+   recorded outputs as PWL sources, so that no XSPICE device hides the
+   blamed node. With reltol 1e-3 it stopped at 19.1 us. With the supplies
+   driven straight from their sources the blame moved from vdd to vddl and
+   then to ibias, each the next node in ngspice's order, which means that the
+   whole solution was garbage rather than one node slow to converge. We then
+   saved every node up to the stop and looked for nodes left undefined, cell
+   by cell. There were four kinds, and each stop we looked at sat on one of
+   them.
 
-   The supply bench has no sequencer and no XSPICE model, and its typical run
-   stopped too, 28 s into the run, as BIAS_OK's detector with hysteresis
-   flipped near 2.72 V, with node vdd blamed. So the fault is in the analog
-   solution of these cells, not in d_cosim. The supply deck at typical with VDD's
-   ramp lengthened by 0 to 29 us in 1 us steps stopped in 2 of 30 runs. The
-   default-tolerance (reltol 1e-3), trapezoidal and 100 ns maximum-step
-   variants of the first run that stopped each ran through, which shows only how much
-   a stop depends on where the steps fall.
+   * Level shifter outputs. When a shifter's input falls, its pull-down lets
+     go before the other side has fallen, so for a nanosecond or two the
+     output hangs on nothing. The falling side's swing couples through the
+     long pull-up's gate and takes it 0.4 to 0.5 V below ground, where the
+     drain junction starts to conduct. The comparator clock's shifter did
+     this at every rising clock edge (ck reached -0.52 V in the replay) and
+     the trim shifters at every code change. OSDI models have little voltage
+     limiting, so Newton ran off from those junctions. Each output now has a
+     0.5/0.45 um NMOS keeper gated by the opposite output, which holds it
+     low until the other side has fallen. The undershoot is now 0.05 to
+     0.15 V over ss, tt, fs and sf, with no change in delay or static current
+     (single-shifter deck at the four corners, schematic).
+   * Latch nodes left on leakage. In reset the StrongARM tail floated at
+     about 1.66 V on the input pair's subthreshold current. The NAND set-reset
+     latch left one stacked node between two off devices whenever a side was
+     set, and the enable gate's stack node did the same with the comparator
+     disabled. The tail now has a reset device to VSS, the set-reset latch is
+     a pair of weak cross-coupled inverters set by strong PMOS devices, and
+     the enable stack node is pulled to VSS while disabled. The clock gate's
+     stack node is held at VDDL while gated off.
+   * The preamplifier's drains with the inputs far apart. The comparator is
+     enabled with CAL, while OUT is still at its pin level, 0.3 V in the
+     static bench against VREFL at 0.9 V. The off side's drain then sank onto
+     its cascode's leakage, and the replay deck stopped at 19.1 us as OUT
+     passed 0.8 V. A 2 MOhm keeper between the two drains did not remove that
+     stop (it moved to 19.14 us). A bleeder of about 0.2 uA from VBP into
+     each drain keeps the off side's cascode conducting, and the replay then
+     ran through.
+   * The BIAS_OK detector's comparator node S1. It sits between two long
+     current sources with a few fF of its own, and the hysteresis loop snaps
+     it once it trips. The static deck at typical, seed 2, stopped at
+     16.75 us, in that snap, after the three fixes above. With 14 fF from S1
+     to VSS the same deck and five ramp lengths from 18 to 23 us ran through.
+     This one is weaker evidence than the rest: the detector without the
+     capacitor also ran through at those five ramp lengths, so only one
+     stopping case of six was seen.
 
-   Every cap_cmim of the kit puts 55 mOhm in series with its capacitor. With a
-   copy of the kit's capacitor model without it, the same supply decks stopped
-   in the same 2 of 30 runs at the same times, so that node is not the cause.
-   20 fF on BIAS_OK's hysteresis nodes let both stopping runs through, and so
-   did 20 fF on two unrelated bias nodes, so this does not single out the
-   hysteresis loop either. The cause is open, and the rows judged by the
-   function, static, tie and supply benches are in signoff/pending until it is
-   fixed.
+   Two facts about the runs matter when reading such results. First, a run
+   with d_cosim is not exactly repeatable. The same static deck, unchanged,
+   stopped at 40.0005 us once and at 35.000 us twice, so a single run that
+   gets through proves little. Second, any change perturbs where the steps
+   fall, so a change that lets one run through is not a fix by itself. A fix
+   counted only when it removed a node that a designer would not leave
+   undefined, and the whole sign-off run is the test. The decks named here
+   are debugging decks outside the project.
 
 A clock toggling VDD-side gates after calibration
    The comparator's clock level shifter and latch gate toggled every cycle after

@@ -3,7 +3,8 @@ Design review
 
 This table keeps the findings of the dhomax design review, in which the dhomax
 architecture was read against the dhomax specification and concrete cases were
-worked by hand, and cases 11 to 13 of a second reading of the architecture. Each
+worked by hand, cases 11 to 13 of a second reading of the architecture, and
+cases 14 to 18 of a review of the first whole sign-off run. Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -118,6 +119,61 @@ row says that it is not made yet.
        configuration of kind models judges the schematic, so a layout that
        slows OUT past 500 ns could pass.
      - serious
-     - A configuration of kind analog for dhomax_core repeats the step and
-       psrr rows with the extracted core inside the whole analog assembly.
-     - not built yet; held open in the pending list
+     - dhomax_core is drawn, and the main configuration simulates its
+       extracted netlist inside the whole analog assembly for every macro row,
+       with the trim DACs, multiplexers and Rt around it. The configuration
+       dhomax_core of kind analog runs its DRC and LVS.
+     - every macro row of the whole run named in the README; configuration
+       dhomax_core (DRC, LVS, rows core_error and core_area)
+   * - 14
+     - Calibrating runs stopped with 'timestep too small' at rising clock
+       edges (all six static runs, all three tie runs, the slow function run).
+       The comparator's clock shifter left its output floating for a moment at
+       every rising edge and drove it 0.5 V below ground, and the latch left
+       its tail and the set-reset latch's stacked nodes on leakage.
+     - serious
+     - Keepers on every level shifter output; the latch's tail reset to VSS,
+       its set-reset latch rebuilt from weak cross-coupled inverters and PMOS
+       set devices, and its enable stack node held low while disabled.
+     - function, static and tie runs of the whole run named in the README, at
+       every corner and seed; Design failures, Benches
+   * - 15
+     - The supply run at typical stopped at 823.5 us as BIAS_OK's detector
+       flipped near 2.72 V, and a static run at typical stopped at 16.75 us in
+       the same flip. The detector's node S1 has a few fF between two long
+       current sources and snaps through the hysteresis loop.
+     - serious
+     - 14 fF from S1 to VSS; the latch fixes of case 14 also removed the
+       supply run's stop, since with the comparator disabled its tail and
+       stacked nodes floated on VDD as it ramped.
+     - supply and static runs of the whole run named in the README
+   * - 16
+     - A whole sign-off took 6888 s, 96 % of the 7200 s after which a landing
+       is refused. The DC trim sweep spent about 10 s a point on gmin stepping
+       and could not finish at the slow corner, and ngspice ran every
+       calibration with the transient tolerance trtol cut from 7 to 1 because
+       of the XSPICE devices.
+     - serious
+     - The trim bench is one transient staircase of codes; the calibrating
+       benches restore trtol to 7. Each bench's time a run is recorded in
+       Bench times.
+     - CI time of the whole run named in the README
+   * - 17
+     - The follower loop was checked only with the winner at 0.9 V, while
+       headroom and the input pair's operating point change most at 0.3 V and
+       1.5 V.
+     - minor
+     - The loop bench also breaks the loop with one winner and a four-way tie
+       at 0.3 V and at 1.5 V.
+     - loop bench (phase_margin) at every corner
+   * - 18
+     - The comparator powers up with OUT near 0 V and VREFL at 0.9 V, but its
+       operating point failed at slow with the inputs 0.5 V apart, and the
+       benches started it disabled with the inputs close together.
+     - serious
+     - A bleeder of about 0.2 uA into each preamplifier drain keeps the off
+       side's cascode conducting. The startup bench computes the operating
+       point with the comparator enabled and OUT 0.6 V below VREFL, then
+       checks its decisions with OUT 0.6 V and 50 mV either side of VREFL.
+     - startup bench (comparator_startup of the project's configuration) at
+       every corner

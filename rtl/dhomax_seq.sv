@@ -1,12 +1,13 @@
 // dhomax calibration sequencer, 1.2 V domain
 //
-// After reset, and whenever BIAS_OK has been high for two clocks, we trim each
-// input in turn: the input under trim is switched to VREFL and the others to
-// VREFH, then a six-step successive-approximation search runs on its signed
-// trim, once straight and once with the comparator inputs exchanged. The two
-// results are averaged with rounding, so the comparator offset cancels, and
-// CAL_DONE rises two clocks after the inputs return to their pins. A fall of
-// BIAS_OK at any time clears the trims and starts over.
+// After reset, once BIAS_OK has been high for ten clocks (two to synchronise it,
+// eight for the bias lines to settle), we trim each input in turn: the input
+// under trim is switched to VREFL and the others to VREFH, then a six-step
+// successive-approximation search runs on its signed trim, once straight and
+// once with the comparator inputs exchanged. The two results are averaged with
+// rounding, so the comparator offset cancels, and CAL_DONE rises two clocks
+// after the inputs return to their pins. A fall of BIAS_OK at any time clears
+// the trims and starts over.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +27,10 @@ module dhomax_seq (
     output logic       cal_done
 );
 
+    // The trim DACs' bias lines are still coming up when BIAS_OK rises, and a
+    // search started then reads their unbalanced current as offset. We give
+    // them eight clocks before CAL.
+    localparam int BIAS_SETTLE_CYCLES = 8;
     localparam int HANDOVER_CYCLES = 2;
     localparam int SETTLE_CYCLES = 2;
 
@@ -113,12 +118,16 @@ module dhomax_seq (
         end else begin
             case (state)
                 WAIT: begin
-                    state <= HANDOVER;
-                    index <= '0;
-                    count <= '0;
-                    cal <= 1'b1;
-                    calsel <= 4'b0001;
-                    cmp_en <= 1'b1;
+                    if (count == 3'(BIAS_SETTLE_CYCLES - 1)) begin
+                        state <= HANDOVER;
+                        index <= '0;
+                        count <= '0;
+                        cal <= 1'b1;
+                        calsel <= 4'b0001;
+                        cmp_en <= 1'b1;
+                    end else begin
+                        count <= count + 3'd1;
+                    end
                 end
 
                 HANDOVER: begin

@@ -33,7 +33,8 @@ proc measure::read_table {path} {
             error "$path line $number: [llength $words] values under [llength $header] names"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            # Tcl takes nan and inf for numbers
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
                 error "$path line $number: '$word' is not a number"
             }
         }

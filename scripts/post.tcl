@@ -52,6 +52,20 @@ proc post::settled_error {table t window drift} {
     return [expr {($now - $lowest) * 1e3}]
 }
 
+# Trim codes the calibration left, read from the trim pins at the end of the run.
+proc post::codes {table vddl} {
+    set times [measure::column $table time]
+    foreach input {1 2 3 4} {
+        set magnitude 0
+        foreach bit {4 3 2 1 0} {
+            set level [measure::bit_at $times [measure::column $table v(t${input}_$bit)] [lindex $times end] $vddl]
+            set magnitude [expr {2 * $magnitude + $level}]
+        }
+        set sign [measure::bit_at $times [measure::column $table v(t${input}_5)] [lindex $times end] $vddl]
+        figure code$input [expr {$sign ? -$magnitude : $magnitude}]
+    }
+}
+
 # ---- benches
 
 proc post::function {folder} {
@@ -63,15 +77,7 @@ proc post::function {folder} {
     set edges [measure::crossings $times [measure::column $table v(clk)] [expr {$vddl / 2}] rise $release $done]
     figure cal_cycles [llength $edges]
 
-    foreach input {1 2 3 4} {
-        set magnitude 0
-        foreach bit {4 3 2 1 0} {
-            set level [measure::bit_at $times [measure::column $table v(t${input}_$bit)] [lindex $times end] $vddl]
-            set magnitude [expr {2 * $magnitude + $level}]
-        }
-        set sign [measure::bit_at $times [measure::column $table v(t${input}_5)] [lindex $times end] $vddl]
-        figure code$input [expr {$sign ? -$magnitude : $magnitude}]
-    }
+    codes $table $vddl
 
     set end [lindex $times end]
     set out [measure::column $table v(out)]
@@ -90,6 +96,7 @@ proc post::static {folder} {
     set table [measure::read_table [file join $folder static.dat]]
     set times [measure::column $table time]
     set done [calibration_end $table $vddl]
+    codes $table $vddl
     set points [measure::plateaus $times [inputs $table src] 4e-6]
     if {[llength $points] != 28} {
         error "found [llength $points] points of the staircase, not 28"
@@ -191,13 +198,15 @@ proc post::step {folder} {
 }
 
 proc post::loop {folder} {
-    foreach case {single tie} {
-        set voltage [measure::read_table [file join $folder loop_${case}_voltage.dat]]
-        set current [measure::read_table [file join $folder loop_${case}_current.dat]]
-        set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
-        lassign [measure::phase_margin $loop] unity margin
-        figure phase_margin_deg $margin
-        figure unity_${case}_mhz [expr {$unity * 1e-6}]
+    foreach level {low middle high} {
+        foreach case {single tie} {
+            set voltage [measure::read_table [file join $folder loop_${case}_${level}_voltage.dat]]
+            set current [measure::read_table [file join $folder loop_${case}_${level}_current.dat]]
+            set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
+            lassign [measure::phase_margin $loop] unity margin
+            figure phase_margin_deg $margin
+            figure unity_${case}_${level}_mhz [expr {$unity * 1e-6}]
+        }
     }
 }
 
@@ -210,18 +219,66 @@ proc post::psrr {folder} {
     }
 }
 
+# Every code of every input from one transient staircase. A plateau is a
+# stretch over which the sources and every trim bit hold still; its input is
+# the lowest source, its code is read from that input's bits, and its output
+# is read at the end, after checking that it has stopped moving.
 proc post::trim {folder} {
+    # a code is read when the output moved less than 10 uV in the last 1 us
+    set window 1e-6
+    set drift 10e-6
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder trim.dat]]
+    set times [measure::column $table time]
+    set out [measure::column $table v(out)]
+    set sources [inputs $table src]
+    set drives {}
     foreach input {1 2 3 4} {
-        set table [measure::read_table [file join $folder trim$input.dat]]
-        set curve [dict create]
-        foreach code [measure::column $table v-sweep] out [measure::column $table v(out)] {
-            dict set curve [expr {int(round($code))}] $out
+        foreach bit {5 4 3 2 1 0} {
+            lappend drives [measure::column $table v(drive${input}_$bit)]
         }
+    }
+
+    set curves [dict create]
+    foreach point [measure::plateaus $times [concat $sources $drives] [expr {2 * $window}]] {
+        set end [lindex $point 1]
+        set levels {}
+        foreach source $sources {
+            lappend levels [measure::value_at $times $source $end]
+        }
+        set order [lsort -real -indices $levels]
+        set input [expr {[lindex $order 0] + 1}]
+        if {[lindex $levels [lindex $order 1]] - [lindex $levels [lindex $order 0]] < 0.1} {
+            error [format "no single winner at %.3f us" [expr {$end * 1e6}]]
+        }
+
+        set magnitude 0
+        foreach bit {4 3 2 1 0} {
+            set column [lindex $drives [expr {6 * ($input - 1) + 5 - $bit}]]
+            set magnitude [expr {2 * $magnitude + [measure::bit_at $times $column $end $vddl]}]
+        }
+        set sign [measure::bit_at $times [lindex $drives [expr {6 * ($input - 1)}]] $end $vddl]
+        set code [expr {$sign ? -$magnitude : $magnitude}]
+        if {[dict exists $curves $input $code]} {
+            error "input $input holds code $code twice"
+        }
+
+        set now [measure::value_at $times $out $end]
+        set before [measure::value_at $times $out [expr {$end - $window}]]
+        if {abs($now - $before) > $drift} {
+            error [format "input %d code %d: output still moving at %.3f us, %.1f uV in the last %.1f us" \
+                $input $code [expr {$end * 1e6}] [expr {($now - $before) * 1e6}] [expr {$window * 1e6}]]
+        }
+        dict set curves $input $code $now
+    }
+
+    foreach input {1 2 3 4} {
         for {set code -31} {$code <= 31} {incr code} {
-            if {![dict exists $curve $code]} {
+            if {![dict exists $curves $input $code]} {
                 error "input $input has no point at code $code"
             }
         }
+        set curve [dict get $curves $input]
         set zero [dict get $curve 0]
         # the two signs must move the output opposite ways, or a magnitude hides it
         if {([dict get $curve 31] - $zero) * ([dict get $curve -31] - $zero) >= 0} {
@@ -236,6 +293,38 @@ proc post::trim {folder} {
         }
         figure step_mv $largest
     }
+}
+
+# Comparator decisions from power-up. The latch fires at each falling clock
+# edge, and its held decision is read just before the next rising edge. A 1
+# means OUT above VREFL. Decisions with the inputs closer than 5 mV are not
+# judged, and there must be at least 16 judged ones.
+proc post::startup {folder} {
+    set vddl [corner_value vddl]
+    set table [measure::read_table [file join $folder startup.dat]]
+    set times [measure::column $table time]
+    set clock [measure::column $table v(clk)]
+    set out [measure::column $table v(out)]
+    set reference [measure::column $table v(vrefl)]
+    set decision [measure::column $table v(cmp_out)]
+    set falls [measure::crossings $times $clock [expr {$vddl / 2}] fall [lindex $times 0] [lindex $times end]]
+    set judged 0
+    set wrong 0
+    foreach fall $falls {
+        if {[catch {measure::crossing $times $clock [expr {$vddl / 2}] rise $fall} rise]} break
+        set difference [expr {[measure::value_at $times $out $fall] - [measure::value_at $times $reference $fall]}]
+        if {abs($difference) < 5e-3} continue
+        incr judged
+        set expected [expr {$difference > 0 ? 1 : 0}]
+        if {[measure::bit_at $times $decision [expr {$rise - 10e-9}] $vddl] != $expected} {
+            incr wrong
+        }
+    }
+    if {$judged < 16} {
+        error "only $judged comparator decisions to judge, at least 16 expected"
+    }
+    figure decisions $judged
+    figure wrong_decisions $wrong
 }
 
 # ---- main

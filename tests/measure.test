@@ -75,6 +75,20 @@ test read-6 {complex columns get an imaginary twin} -body {
     lsort [dict keys [measure::read_table [file join $cases complex.dat]]]
 } -result {frequency v(x) v(x).imag}
 
+test read-7 {nan and inf are not numbers} -body {
+    set path [file join $scratch nan.dat]
+    set results {}
+    foreach word {nan -inf NaN Inf} {
+        set channel [open $path w]
+        puts $channel "time  v(a)"
+        puts $channel "0  1.0"
+        puts $channel "1e-6  $word"
+        close $channel
+        lappend results [catch {measure::read_table $path} message] [string match "*'$word' is not a number" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
 # ---- waveforms
 
 set ramp [measure::read_table [file join $cases ramp.dat]]
@@ -195,40 +209,6 @@ test margin-2 {the first fall through one counts} -body {
 } -result {1 1}
 
 # ---- post scripts
-
-test post-trim-1 {range and largest step, the large step early or late} -body {
-    file mkdir [file join $scratch trim]
-    foreach input {1 2 3 4} {
-        set rows {}
-        for {set code -31} {$code <= 31} {incr code} {
-            set out [expr {0.9 + $code * 0.7e-3}]
-            # input 2 has a 1.2 mV step from 15 to 16, input 3 one from -31 to -30
-            if {$input == 2 && $code >= 16} {set out [expr {$out + 0.5e-3}]}
-            if {$input == 3 && $code >= -30} {set out [expr {$out + 0.5e-3}]}
-            lappend rows [list $code $out]
-        }
-        write_table [file join $scratch trim trim$input.dat] {v-sweep v(out)} $rows
-    }
-    set figures {}
-    foreach value [capture {post::trim [file join $scratch trim]}] {
-        lappend figures [format %.3f $value]
-    }
-    set figures
-} -result {21.700 21.700 0.700 22.200 21.700 1.200 21.700 22.200 1.200 21.700 21.700 0.700}
-
-test post-trim-2 {a missing code fails} -body {
-    write_table [file join $scratch trim trim1.dat] {v-sweep v(out)} {{0 0.9}}
-    post::trim [file join $scratch trim]
-} -returnCodes error -match glob -result {input 1 has no point at code -31}
-
-test post-trim-3 {both signs moving the output one way fail} -body {
-    set rows {}
-    for {set code -31} {$code <= 31} {incr code} {
-        lappend rows [list $code [expr {0.9 + abs($code) * 0.7e-3}]]
-    }
-    write_table [file join $scratch trim trim1.dat] {v-sweep v(out)} $rows
-    post::trim [file join $scratch trim]
-} -returnCodes error -match glob -result {input 1: codes +31 and -31 move the output the same way}
 
 test post-step-1 {settling of both steps} -body {
     set rows {}

@@ -66,10 +66,34 @@ proc folder {name} {
 
 # ---- static: a staircase of 28 points, read at the end of each
 
-proc staircase {folder offsets {moving -1}} {
+# trim pins of one input at code, as sign and five magnitude bits on 1.2 V
+proc trim_bits {code} {
+    set bits [expr {$code < 0 ? 1.2 : 0.0}]
+    set magnitude [expr {abs($code)}]
+    foreach k {4 3 2 1 0} {
+        lappend bits [expr {($magnitude >> $k) & 1 ? 1.2 : 0.0}]
+    }
+    return $bits
+}
+
+proc trim_names {} {
+    set names {}
+    foreach input {1 2 3 4} {
+        foreach k {5 4 3 2 1 0} {
+            lappend names v(t${input}_$k)
+        }
+    }
+    return $names
+}
+
+proc staircase {folder offsets {moving -1} {done_at 80e-6} {codes {0 0 0 0}}} {
     set rows {}
     set hold 6e-6
     set start 90e-6
+    set bits {}
+    foreach code $codes {
+        lappend bits {*}[trim_bits $code]
+    }
     for {set i 0} {$i <= 5200} {incr i} {
         set t [expr {$i * 0.05e-6}]
         set point [expr {$t < $start ? 0 : min(27, int(($t - $start) / $hold))}]
@@ -80,11 +104,11 @@ proc staircase {folder offsets {moving -1}} {
             # still settling when read
             set out [expr {$out + 1e-3 * ($t - $start - $point * $hold) / $hold}]
         }
-        set done [expr {$t > 80e-6 ? 1.2 : 0.0}]
-        lappend rows [list $t $out {*}$sources {*}$sources $done]
+        set done [expr {$t > $done_at ? 1.2 : 0.0}]
+        lappend rows [list $t $out {*}$sources {*}$sources $done {*}$bits]
     }
     write_table [file join $folder static.dat] \
-        {time v(out) v(src1) v(src2) v(src3) v(src4) v(in1) v(in2) v(in3) v(in4) v(cal_done)} $rows
+        [list time v(out) v(src1) v(src2) v(src3) v(src4) v(in1) v(in2) v(in3) v(in4) v(cal_done) {*}[trim_names]] $rows
 }
 
 test static-1 {error of every point, in mV} -body {
@@ -102,17 +126,16 @@ test static-2 {a point still moving fails} -body {
 
 test static-3 {calibration ending after the first point fails} -body {
     set folder [folder static3]
-    staircase $folder {0.0}
-    set table [measure::read_table [file join $folder static.dat]]
-    set rows {}
-    foreach t [dict get $table time] o [dict get $table v(out)] s1 [dict get $table v(src1)] \
-            s2 [dict get $table v(src2)] s3 [dict get $table v(src3)] s4 [dict get $table v(src4)] {
-        lappend rows [list $t $o $s1 $s2 $s3 $s4 $s1 $s2 $s3 $s4 [expr {$t > 93e-6 ? 1.2 : 0.0}]]
-    }
-    write_table [file join $folder static.dat] \
-        {time v(out) v(src1) v(src2) v(src3) v(src4) v(in1) v(in2) v(in3) v(in4) v(cal_done)} $rows
+    staircase $folder {0.0} -1 93e-6
     post::static $folder
 } -returnCodes error -match glob -result {point ending at*before calibration ended*}
+
+test static-5 {trim codes left by the calibration, signs and magnitudes} -body {
+    set folder [folder static5]
+    staircase $folder {0.0} -1 80e-6 {3 -5 0 -31}
+    set figures [capture {post::static $folder}]
+    list [values $figures code1] [values $figures code2] [values $figures code3] [values $figures code4]
+} -result {3 -5 0 -31}
 
 test static-4 {a missing file fails} -body {
     post::static [folder static4]
@@ -270,23 +293,189 @@ test psrr-2 {a missing case fails} -body {
     post::psrr $folder
 } -returnCodes error -match glob -result {no table*psrr_middle.dat}
 
-test loop-1 {phase margins of both cases from ngspice} -body {
+# six two-pole loops whose margins are known in closed form
+proc loop_cases {folder} {
+    file copy -force [file join $::root tests cases tian_loop_cases.sp] $folder
+    exec sh -c "cd $folder && ngspice -b tian_loop_cases.sp > tian.log 2>&1"
+}
+
+test loop-1 {phase margin and unity frequency of every case, in the bench's order} -body {
     set folder [folder loop1]
-    file copy -force [file join $root tests cases tian_two_pole.sp] $folder
-    exec sh -c "cd $folder && ngspice -b tian_two_pole.sp > tian.log 2>&1"
-    foreach case {single tie} {
-        set voltage [measure::read_table [file join $folder tian_voltage.dat]]
-        set current [measure::read_table [file join $folder tian_current.dat]]
-        # rename the test circuit's nodes to the loop bench's
-        dict set voltage v(out) [dict get $voltage v(x)]
-        dict set voltage v(out).imag [dict get $voltage v(x).imag]
-        dict set voltage v(fb) [dict get $voltage v(y)]
-        dict set voltage v(fb).imag [dict get $voltage v(y).imag]
-        set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
-        lappend margins [format %.0f [lindex [measure::phase_margin $loop] 1]]
+    loop_cases $folder
+    set result {}
+    foreach figure [capture {post::loop $folder}] {
+        lassign $figure name value
+        lappend result $name [format [expr {$name eq "phase_margin_deg" ? "%.0f" : "%.1f"}] $value]
     }
-    set margins
-} -result {57 57}
+    set result
+} -result {phase_margin_deg 44 unity_single_low_mhz 10.8 phase_margin_deg 50 unity_tie_low_mhz 12.1\
+    phase_margin_deg 57 unity_single_middle_mhz 13.3 phase_margin_deg 64 unity_tie_middle_mhz 14.2\
+    phase_margin_deg 70 unity_single_high_mhz 14.9 phase_margin_deg 75 unity_tie_high_mhz 15.3}
+
+test loop-2 {a missing case fails} -body {
+    set folder [folder loop2]
+    loop_cases $folder
+    file delete [file join $folder loop_tie_high_current.dat]
+    post::loop $folder
+} -returnCodes error -match glob -result {no table*loop_tie_high_current.dat}
+
+test loop-3 {a garbled case fails} -body {
+    set folder [folder loop3]
+    loop_cases $folder
+    set channel [open [file join $folder loop_single_middle_voltage.dat] a]
+    puts $channel "1.0e9 nan 0 0 0"
+    close $channel
+    post::loop $folder
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+# ---- trim: one staircase of every code of every input
+
+# Input k wins at 0.9 V for its codes -31 to 31 in turn, each held 3 us and
+# sampled every 0.5 us, with a first sample still 0.3 mV off, as settling.
+# 'shift' gives the output's shift in volts for an input and a code; 'skip'
+# leaves out one {input code}, 'moving' makes one drift, 'tie' brings the next
+# input down to the winner's level, and 'bits' rewrites the drive levels of one
+# point.
+proc trim_staircase {folder shift args} {
+    array set options {skip {} moving {} bits {} tie {}}
+    array set options $args
+    set names {time v(out) v(src1) v(src2) v(src3) v(src4)}
+    foreach k {1 2 3 4} {
+        foreach bit {5 4 3 2 1 0} {
+            lappend names v(drive${k}_$bit)
+        }
+    }
+    set rows {}
+    set i 0
+    foreach input {1 2 3 4} {
+        for {set code -31} {$code <= 31} {incr code} {
+            if {[list $input $code] eq $options(skip)} continue
+            set sources [lrepeat 4 1.5]
+            lset sources [expr {$input - 1}] 0.9
+            if {[list $input $code] eq $options(tie)} {
+                lset sources [expr {$input % 4}] 0.9
+            }
+            set drives {}
+            foreach k {1 2 3 4} {
+                set value [expr {$k == $input ? $code : 0}]
+                lappend drives [expr {$value < 0 ? 1.2 : 0.0}]
+                foreach bit {4 3 2 1 0} {
+                    lappend drives [expr {(abs($value) >> $bit) & 1 ? 1.2 : 0.0}]
+                }
+            }
+            if {[lindex $options(bits) 0] eq [list $input $code]} {
+                set drives [lindex $options(bits) 1]
+            }
+            set level [expr {0.9 + [{*}$shift $input $code]}]
+            for {set sample 0} {$sample < 6} {incr sample} {
+                set out [expr {$sample == 0 ? $level + 0.3e-3 : $level}]
+                if {[list $input $code] eq $options(moving)} {
+                    set out [expr {$level + 20e-6 * $sample}]
+                }
+                lappend rows [list [expr {$i * 0.5e-6}] $out {*}$sources {*}$drives]
+                incr i
+            }
+        }
+    }
+    write_table [file join $folder trim.dat] $names $rows
+}
+
+# LSB 0.7 mV up and 0.6 mV down; input 2 has a 1.2 mV step from 15 to 16,
+# input 3 a 1.1 mV one from -31 to -30
+proc trim_shift {input code} {
+    set shift [expr {$code >= 0 ? 0.7e-3 * $code : 0.6e-3 * $code}]
+    if {$input == 2 && $code >= 16} {
+        set shift [expr {$shift + 0.5e-3}]
+    }
+    if {$input == 3 && $code >= -30} {
+        set shift [expr {$shift + 0.5e-3}]
+    }
+    return $shift
+}
+
+proc trim_figures {folder} {
+    set figures {}
+    foreach figure [capture {post::trim $folder}] {
+        lappend figures [lindex $figure 0] [format %.3f [lindex $figure 1]]
+    }
+    return $figures
+}
+
+test trim-1 {range of each sign and largest step, the large step late or early} -body {
+    set folder [folder trim1]
+    trim_staircase $folder trim_shift
+    trim_figures $folder
+} -result {range_mv 21.700 range_mv 18.600 step_mv 0.700 range_mv 22.200 range_mv 18.600 step_mv 1.200\
+    range_mv 21.700 range_mv 19.100 step_mv 1.100 range_mv 21.700 range_mv 18.600 step_mv 0.700}
+
+proc trim_falling {input code} {
+    expr {-0.7e-3 * $code}
+}
+
+test trim-2 {a trim that lowers the output for positive codes} -body {
+    set folder [folder trim2]
+    trim_staircase $folder trim_falling
+    lrange [trim_figures $folder] 0 5
+} -result {range_mv 21.700 range_mv 21.700 step_mv 0.700}
+
+proc trim_one_way {input code} {
+    expr {0.7e-3 * abs($code)}
+}
+
+test trim-3 {both signs moving the output one way fail} -body {
+    set folder [folder trim3]
+    trim_staircase $folder trim_one_way
+    post::trim $folder
+} -returnCodes error -match glob -result {input 1: codes +31 and -31 move the output the same way}
+
+test trim-4 {a missing code fails} -body {
+    set folder [folder trim4]
+    trim_staircase $folder trim_shift skip {3 7}
+    post::trim $folder
+} -returnCodes error -result {input 3 has no point at code 7}
+
+test trim-5 {an output still moving at the end of a code fails} -body {
+    set folder [folder trim5]
+    trim_staircase $folder trim_shift moving {2 -4}
+    post::trim $folder
+} -returnCodes error -match glob -result {input 2 code -4: output still moving*}
+
+test trim-6 {a sign bit that does not reach its level fails} -body {
+    set folder [folder trim6]
+    set drives [lrepeat 24 0.0]
+    lset drives 6 0.6
+    lset drives 11 1.2
+    trim_staircase $folder trim_shift bits [list {2 -1} $drives]
+    post::trim $folder
+} -returnCodes error -match glob -result {logic level 0.6*}
+
+test trim-7 {a code held twice fails} -body {
+    set folder [folder trim7]
+    # input 4's code 10 written as code 8
+    set drives [lrepeat 24 0.0]
+    lset drives 20 1.2
+    trim_staircase $folder trim_shift bits [list {4 10} $drives]
+    post::trim $folder
+} -returnCodes error -result {input 4 holds code 8 twice}
+
+test trim-8 {a point with two inputs at the lowest level fails} -body {
+    set folder [folder trim8]
+    trim_staircase $folder trim_shift tie {1 5}
+    post::trim $folder
+} -returnCodes error -match glob -result {no single winner at*}
+
+test trim-9 {a garbled number fails} -body {
+    set folder [folder trim9]
+    trim_staircase $folder trim_shift
+    set channel [open [file join $folder trim.dat] a]
+    puts $channel [join [lrepeat 30 1.0e-3x] "  "]
+    close $channel
+    post::trim $folder
+} -returnCodes error -match glob -result {*is not a number}
+
+test trim-10 {a missing file fails} -body {
+    post::trim [folder trim10]
+} -returnCodes error -match glob -result {no table*trim.dat}
 
 file delete -force $scratch
 cleanupTests

@@ -245,3 +245,8 @@ C {lab_pin.sym} 780 650 0 1 {name=l183 lab=BIAS_OK}
 C {lab_pin.sym} 740 680 0 0 {name=l184 lab=NOK}
 C {lab_pin.sym} 780 710 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 780 680 0 1 {name=l186 lab=VSS}
+T {S1 filter} 160 520 0 0 0.2 0.2 {}
+T {Between two long current sources S1 has only a few fF. About 14 fF sets how fast the hysteresis loop snaps once S1 trips, and ngspice lost convergence in that snap without it.} 160 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Cs1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 570 0 1 {name=l400 lab=S1}
+C {lab_pin.sym} 200 630 0 1 {name=l401 lab=VSS}

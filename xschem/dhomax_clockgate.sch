@@ -32,3 +32,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l13 lab=STACK}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
+T {STACK is held at VDDL while gated off, so it never floats between two off devices.} 120 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 200 0 0 {name=M5 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 170 0 1 {name=l17 lab=VDDL}
+C {lab_pin.sym} 180 230 0 1 {name=l18 lab=STACK}
+C {lab_pin.sym} 140 200 0 0 {name=l19 lab=EN}
+C {lab_pin.sym} 180 200 0 1 {name=l20 lab=VDDL}

@@ -150,25 +150,3 @@ C {lab_pin.sym} 1420 -150 0 1 {name=l94 lab=Z4}
 C {sg13g2_pr/cap_cmim.sym} 1420 -40 0 0 {name=Cc4 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=l95 lab=Z4}
 C {lab_pin.sym} 1420 -10 0 1 {name=l96 lab=OUT}
-T {wire loads} 1000 80 0 0 0.25 0.25 {}
-C {capa.sym} 1000 200 0 0 {name=Cw1 value=10f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1000 170 0 1 {name=l97 lab=C}
-C {lab_pin.sym} 1000 230 0 1 {name=l98 lab=VSS}
-C {capa.sym} 1100 200 0 0 {name=Cw2 value=5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1100 170 0 1 {name=l99 lab=A0}
-C {lab_pin.sym} 1100 230 0 1 {name=l100 lab=VSS}
-C {capa.sym} 1200 200 0 0 {name=Cw3 value=5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1200 170 0 1 {name=l101 lab=A1}
-C {lab_pin.sym} 1200 230 0 1 {name=l102 lab=VSS}
-C {capa.sym} 1300 200 0 0 {name=Cw4 value=5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1300 170 0 1 {name=l103 lab=A2}
-C {lab_pin.sym} 1300 230 0 1 {name=l104 lab=VSS}
-C {capa.sym} 1400 200 0 0 {name=Cw5 value=5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 170 0 1 {name=l105 lab=A3}
-C {lab_pin.sym} 1400 230 0 1 {name=l106 lab=VSS}
-C {capa.sym} 1500 200 0 0 {name=Cw6 value=5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1500 170 0 1 {name=l107 lab=A4}
-C {lab_pin.sym} 1500 230 0 1 {name=l108 lab=VSS}
-C {capa.sym} 1600 200 0 0 {name=Cw7 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 170 0 1 {name=l109 lab=OUT}
-C {lab_pin.sym} 1600 230 0 1 {name=l110 lab=VSS}

@@ -44,6 +44,11 @@ C {lab_pin.sym} -540 -210 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -580 -240 0 0 {name=l23 lab=ENB}
 C {lab_pin.sym} -540 -240 0 1 {name=l24 lab=VSS}
 T {EN low keeps reset} -660 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 -240 0 0 {name=M2B l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -400 -270 0 1 {name=l181 lab=NORM}
+C {lab_pin.sym} -400 -210 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} -440 -240 0 0 {name=l183 lab=ENB}
+C {lab_pin.sym} -400 -240 0 1 {name=l184 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -120 0 0 {name=M6P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -880 -150 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -880 -90 0 1 {name=l26 lab=RST}
@@ -93,6 +98,12 @@ C {lab_pin.sym} -80 -170 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} -120 -200 0 0 {name=l59 lab=OA}
 C {lab_pin.sym} -80 -200 0 1 {name=l60 lab=VSS}
 T {reset to ground} -300 -110 0 0 0.2 0.2 {}
+T {The tail is reset too. Left to the input pair in subthreshold it floated, and ngspice lost convergence there at clock edges.} -300 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -50 0 0 {name=M7B l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -80 0 1 {name=l177 lab=TAIL}
+C {lab_pin.sym} 320 -20 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 280 -50 0 0 {name=l179 lab=RST}
+C {lab_pin.sym} 320 -50 0 1 {name=l180 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -80 0 1 {name=l61 lab=DA}
 C {lab_pin.sym} -280 -20 0 1 {name=l62 lab=VSS}
@@ -176,46 +187,38 @@ C {lab_pin.sym} 520 -210 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 480 -240 0 0 {name=l123 lab=B2}
 C {lab_pin.sym} 520 -240 0 1 {name=l124 lab=VSS}
 T {holds through reset} 700 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -520 0 0 {name=M30 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {A low SA or SB sets its side through the strong PMOS. The weak inverters only hold the state, so no node of this latch is left floating between two off devices.} 700 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -520 0 0 {name=M30 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -550 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 720 -490 0 1 {name=l126 lab=QP}
-C {lab_pin.sym} 680 -520 0 0 {name=l127 lab=SB}
+C {lab_pin.sym} 720 -490 0 1 {name=l126 lab=QN}
+C {lab_pin.sym} 680 -520 0 0 {name=l127 lab=SA}
 C {lab_pin.sym} 720 -520 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=M31 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=M31 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -550 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 840 -490 0 1 {name=l130 lab=QP}
-C {lab_pin.sym} 800 -520 0 0 {name=l131 lab=QN}
+C {lab_pin.sym} 800 -520 0 0 {name=l131 lab=SB}
 C {lab_pin.sym} 840 -520 0 1 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -420 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -450 0 1 {name=l133 lab=QP}
-C {lab_pin.sym} 720 -390 0 1 {name=l134 lab=XP}
-C {lab_pin.sym} 680 -420 0 0 {name=l135 lab=SB}
-C {lab_pin.sym} 720 -420 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -340 0 0 {name=M33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -370 0 1 {name=l137 lab=XP}
-C {lab_pin.sym} 720 -310 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} 680 -340 0 0 {name=l139 lab=QN}
-C {lab_pin.sym} 720 -340 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -220 0 0 {name=M34 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -250 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} 720 -190 0 1 {name=l142 lab=QN}
-C {lab_pin.sym} 680 -220 0 0 {name=l143 lab=SA}
-C {lab_pin.sym} 720 -220 0 1 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -220 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -250 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 840 -190 0 1 {name=l146 lab=QN}
-C {lab_pin.sym} 800 -220 0 0 {name=l147 lab=QP}
-C {lab_pin.sym} 840 -220 0 1 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -120 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -150 0 1 {name=l149 lab=QN}
-C {lab_pin.sym} 720 -90 0 1 {name=l150 lab=XN}
-C {lab_pin.sym} 680 -120 0 0 {name=l151 lab=SA}
-C {lab_pin.sym} 720 -120 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -70 0 1 {name=l153 lab=XN}
-C {lab_pin.sym} 720 -10 0 1 {name=l154 lab=VSS}
-C {lab_pin.sym} 680 -40 0 0 {name=l155 lab=QP}
-C {lab_pin.sym} 720 -40 0 1 {name=l156 lab=VSS}
+T {weak keeper} 700 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -360 0 0 {name=M32 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -390 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 720 -330 0 1 {name=l134 lab=QP}
+C {lab_pin.sym} 680 -360 0 0 {name=l135 lab=QN}
+C {lab_pin.sym} 720 -360 0 1 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -260 0 0 {name=M33 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -290 0 1 {name=l137 lab=QP}
+C {lab_pin.sym} 720 -230 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 680 -260 0 0 {name=l139 lab=QN}
+C {lab_pin.sym} 720 -260 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -360 0 0 {name=M34 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -390 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 840 -330 0 1 {name=l142 lab=QN}
+C {lab_pin.sym} 800 -360 0 0 {name=l143 lab=QP}
+C {lab_pin.sym} 840 -360 0 1 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -260 0 0 {name=M35 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -290 0 1 {name=l145 lab=QN}
+C {lab_pin.sym} 840 -230 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 800 -260 0 0 {name=l147 lab=QP}
+C {lab_pin.sym} 840 -260 0 1 {name=l148 lab=VSS}
 T {shift down to VDDL} 1050 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -520 0 0 {name=M40P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -550 0 1 {name=l157 lab=VDDL}

@@ -58,3 +58,15 @@ C {lab_pin.sym} 400 230 0 1 {name=l44 lab=VSS}
 C {capa.sym} 500 200 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 500 170 0 1 {name=l45 lab=AB}
 C {lab_pin.sym} 500 230 0 1 {name=l46 lab=VSS}
+T {output keepers} 280 -220 0 0 0.25 0.25 {}
+T {Each output stays driven low through the edge at which its pull-down lets go. Without them it floated until the other side had fallen, and the pull-ups' gate coupling took it 0.4 to 0.5 V below ground.} 280 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 30 0 1 {name=l47 lab=YB}
+C {lab_pin.sym} 340 90 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 300 60 0 0 {name=l49 lab=Y}
+C {lab_pin.sym} 340 60 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 60 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 30 0 1 {name=l51 lab=Y}
+C {lab_pin.sym} 480 90 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 440 60 0 0 {name=l53 lab=YB}
+C {lab_pin.sym} 480 60 0 1 {name=l54 lab=VSS}

@@ -144,3 +144,15 @@ C {lab_pin.sym} 1680 -590 0 1 {name=l_M21_d lab=DP}
 C {lab_pin.sym} 1640 -560 0 0 {name=l_M21_g lab=ENB}
 C {lab_pin.sym} 1680 -530 0 1 {name=l_M21_s lab=VSS}
 C {lab_pin.sym} 1680 -560 0 1 {name=l_M21_b lab=VSS}
+T {drain bleeders} 380 -330 0 0 0.2 0.2 {}
+T {A fifth of a VBP unit into each drain, so the side that is off still carries about 0.2 uA through its cascode. With the inputs far apart, as at power-up, that drain otherwise sank onto the cascode's leakage and ngspice lost convergence there. The swap cancels their mismatch.} 380 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=M22 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -280 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 420 -220 0 1 {name=l301 lab=DN}
+C {lab_pin.sym} 380 -250 0 0 {name=l302 lab=VBP}
+C {lab_pin.sym} 420 -250 0 1 {name=l303 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -250 0 0 {name=M23 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -280 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 580 -220 0 1 {name=l305 lab=DP}
+C {lab_pin.sym} 540 -250 0 0 {name=l306 lab=VBP}
+C {lab_pin.sym} 580 -250 0 1 {name=l307 lab=VDD}

@@ -181,13 +181,14 @@ C {lab_pin.sym} 1340 -350 0 1 {name=l_MND4_d lab=M}
 C {lab_pin.sym} 1300 -320 0 0 {name=l_MND4_g lab=B4B}
 C {lab_pin.sym} 1340 -290 0 1 {name=l_MND4_s lab=n4}
 C {lab_pin.sym} 1340 -320 0 1 {name=l_MND4_b lab=VSS}
-T {sink reference, two units each side} -100 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 -330 0 0 {name=MR l=10u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sink reference, eight units each side} -100 -420 0 0 0.25 0.25 {}
+T {VBNS carries 1.1 pF of sink gates. Fed by two units it took about 5 us to come up after power-up, and the DAC's unbalanced current through the multiplexer moved the first input's search by several mV. Eight units bring it up in under 2 us.} -100 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -330 0 0 {name=MR l=10u w=20u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -360 0 1 {name=l_MR_s lab=VDD}
 C {lab_pin.sym} -80 -330 0 0 {name=l_MR_g lab=VBPT}
 C {lab_pin.sym} -40 -300 0 1 {name=l_MR_d lab=VBNS}
 C {lab_pin.sym} -40 -330 0 1 {name=l_MR_b lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 -200 0 0 {name=MRN l=16u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -200 0 0 {name=MRN l=16u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -230 0 1 {name=l_MRN_d lab=VBNS}
 C {lab_pin.sym} -80 -200 0 0 {name=l_MRN_g lab=VBNS}
 C {lab_pin.sym} -40 -170 0 1 {name=l_MRN_s lab=VSS}

@@ -1,4 +1,4 @@
-* dhomax with fixed controls: no calibration, comparator off, clock stopped
+* dhomax with fixed controls: no calibration, comparator off and clock stopped by default
 *
 * Trim bits, CAL and CALSEL come from 1.2 V sources through 1 kOhm, set by the
 * parameters code1..code4 (signed, -31 to 31). VDD starts at vdd_start and
@@ -89,17 +89,23 @@ rt4_2 s4_2 t4_2 1k
 rt4_1 s4_1 t4_1 1k
 rt4_0 s4_0 t4_0 1k
 
-* inputs on their pins, comparator off
+* inputs on their pins, comparator off unless a bench sets cmp_level and
+* clock_level to vddl and clock_period to 1u
+.param cmp_level = 0 clock_level = 0 clock_period = 1
 vcal cal 0 0
 vcalsel3 calsel3 0 0
 vcalsel2 calsel2 0 0
 vcalsel1 calsel1 0 0
 vcalsel0 calsel0 0 0
-vcmpen cmp_en 0 0
+vcmpen cmp_en 0 {cmp_level}
 vcmpswap cmp_swap 0 0
-vclock clk 0 0
+vclock clock_source 0 pulse(0 {clock_level} 1u 2n 2n {clock_period / 2 - 2n} {clock_period})
+rclock clock_source clk 100
 
 * protection comparator and ADC channel
 cload out 0 2p
 
-.options method=gear reltol=1e-4
+* KLU in place of Sparse 1.3: at the slow corner Sparse spent 70 % of a
+* clocked run re-pivoting its factorisation (198 s of 285 s for 2.6 us of the
+* startup bench), KLU 5 s, with the same time points
+.options method=gear reltol=1e-4 klu

@@ -1,0 +1,234 @@
+#!/usr/bin/env tclsh
+# Writes doc/crossings.rst from a crossings run: tclsh crossings/report.tcl RUN_FOLDER CORNER...
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# rows of a markdown table, header and rule left out
+proc table_rows {path} {
+    set rows {}
+    foreach line [split [read_file $path] "\n"] {
+        set line [string trim $line]
+        if {![string match |* $line] || [string match {|---*} $line] || [string match {| Row |*} $line]} continue
+        set cells {}
+        foreach cell [lrange [split $line |] 1 end-1] {
+            lappend cells [string trim $cell]
+        }
+        lappend rows $cells
+    }
+    return $rows
+}
+
+# process, supplies, temperature and passives from a run's deck header
+proc corner_of {deck} {
+    set text [read_file $deck]
+    set found [dict create]
+    foreach {key pattern} {
+        process {cornerMOShv\.lib mos_(\w+)}
+        resistors {cornerRES\.lib res_(\w+)}
+        capacitors {cornerCAP\.lib cap_(\w+)}
+        temperature {\n\.temp\s+(\S+)}
+        vdd {\n\.param vdd\s*=\s*(\S+)}
+        vddl {\n\.param vddl\s*=\s*(\S+)}
+    } {
+        if {![regexp $pattern $text -> value]} {
+            error "$deck: no $key"
+        }
+        dict set found $key $value
+    }
+    return $found
+}
+
+proc list_table {title widths header rows} {
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" "   :widths: $widths" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            if {$cell eq ""} {
+                set cell " "
+            }
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines "\n"]
+}
+
+lassign $argv folder
+set corners [lrange $argv 1 end]
+if {$folder eq {} || [llength $corners] == 0} {
+    puts stderr "usage: report.tcl RUN_FOLDER CORNER..."
+    exit 2
+}
+set commit [exec git describe --always --dirty]
+
+# cells simulated from an extracted layout rather than their schematic
+set extracted {}
+foreach path [glob -nocomplain [file join $folder * netlists *.spice]] {
+    set name [file tail $path]
+    if {![string match *.schematic.spice $name]} {
+        lappend extracted [file rootname $name]
+    }
+}
+set extracted [lsort -unique $extracted]
+if {[llength $extracted] == 0} {
+    set netlist "on the schematic"
+} else {
+    set netlist "with [join $extracted {, }] from its extracted layout and every other cell on its schematic"
+}
+set date [clock format [file mtime $folder] -format %Y-%m-%d -gmt 1]
+
+set definitions {}
+set printed [dict create]
+set unjudged {}
+set results {}
+set runs {}
+set open {}
+foreach corner $corners {
+    set bases [list [file join $folder $corner]]
+    if {[file isdirectory [file join $folder $corner-pretrim]]} {
+        lappend bases [file join $folder $corner-pretrim]
+    }
+    set decks {}
+    foreach base $bases {
+        lappend decks {*}[lsort [glob -nocomplain [file join $base spec * * run.sp]]]
+    }
+    if {[llength $decks] == 0} {
+        lappend definitions [list $corner "no run" "" "" "" ""]
+        lappend open "$corner: signoff ran no bench (see build/crossings/$corner.log)"
+        continue
+    }
+    set c [corner_of [lindex $decks 0]]
+    lappend definitions [list $corner [dict get $c process] [dict get $c vdd] [dict get $c vddl] \
+        [dict get $c temperature] "[dict get $c resistors] / [dict get $c capacitors]"]
+
+    foreach deck $decks {
+        set run [file dirname $deck]
+        set bench [file tail [file dirname $run]]
+        set log [file join $run run.log]
+        set seconds [expr {[file exists $log] ? [file mtime $log] - [file mtime [file join $run run.log.cmd]] : "none"}]
+        set stop ""
+        if {[file exists $log]} {
+            foreach line [split [read_file $log] "\n"] {
+                if {[regexp -nocase {timestep too small|aborted|^error} $line]} {
+                    set stop [string trim $line]
+                    break
+                }
+            }
+        }
+        lappend runs [list [file tail $run] $bench $seconds [expr {$stop eq "" ? "finished" : $stop}]]
+        set post [file join $run post.log]
+        if {[file exists $post]} {
+            foreach line [split [read_file $post] "\n"] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                    dict lappend printed $corner [list $bench $name $value]
+                }
+            }
+        }
+    }
+
+    foreach base $bases {
+        set table [file join $base spec table.md]
+        if {![file exists $table]} {
+            lappend open "$corner: no verdicts, because the run in $base stopped before signoff wrote them"
+            lappend unjudged $corner
+            continue
+        }
+        foreach row [table_rows $table] {
+            lassign $row about limit worst unit where least greatest status
+            lappend results [list $corner $about $limit $worst $unit $status]
+            if {![string match "met*" $status]} {
+                lappend open "$corner: $about, $status (worst $worst $unit)"
+            }
+        }
+    }
+}
+
+puts "Crossings
+=========
+
+..
+   Generated by crossings/report.tcl from the runs of \`make crossings\`; edit
+   the script or rerun, not this file.
+
+dhomax is signed off at its three corners (typical, slow and fast). Each
+block's shortest benches (step, loop, psrr, pretrim on two mismatch samples,
+and trim) are also run once at the crossings that the specification's ranges
+allow, outside CI. The crossings are the corners of
+crossings/dhomax_crossings.toml, which reuses the benches and cells of the
+sign-off configuration. Every figure below is from the runs of \`make
+crossings\` on $date at commit $commit, $netlist.
+
+Corners
+-------
+
+[list_table {Crossing corners} {20 12 10 10 16 32} \
+    {Corner Process {VDD (V)} {VDDL (V)} {Temperature (C)} {Resistors / capacitors}} $definitions]
+
+Results
+-------
+
+The status is the sign-off tool's verdict on each row at that corner, and the
+worst figure is the worst of all the values that the row's benches printed
+there.
+
+[list_table {Rows at each crossing} {14 36 12 10 8 20} \
+    {Corner Row Limit Worst Unit Status} $results]
+"
+
+# figures of the corners that have no verdicts, least and greatest of each
+set loose {}
+foreach corner [lsort -unique $unjudged] {
+    if {![dict exists $printed $corner]} continue
+    set spans [dict create]
+    foreach item [dict get $printed $corner] {
+        lassign $item bench name value
+        set key "$bench.$name"
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] least greatest
+            dict set spans $key [list [expr {min($least, $value)}] [expr {max($greatest, $value)}]]
+        } else {
+            dict set spans $key [list $value $value]
+        }
+    }
+    dict for {key span} $spans {
+        lappend loose [list $corner $key [format %.4g [lindex $span 0]] [format %.4g [lindex $span 1]]]
+    }
+}
+if {[llength $loose] > 0} {
+    puts "Figures without verdicts
+-----------------------
+
+At these corners the run was stopped before signoff judged its rows, so only
+the figures that each finished bench printed are listed, for comparison with
+the limits above.
+
+[list_table {Figures without verdicts} {20 40 20 20} {Corner Figure Least Greatest} $loose]
+"
+}
+
+puts "Missed and unmeasured rows
+--------------------------
+"
+if {[llength $open] == 0} {
+    puts "Every row was met at every crossing.\n"
+} else {
+    foreach item $open {
+        puts "- $item"
+    }
+    puts ""
+}
+
+puts "Runs
+----
+
+Run time is the wall time of each ngspice run, three at a time on one machine.
+
+[list_table {ngspice runs} {20 12 12 56} {Run Bench {Time (s)} {End}} $runs]
+
+The tie bench on both mismatch seeds (\`make crossings-tie\`) calibrates first and
+runs long. It is not part of this record."
