@@ -98,8 +98,8 @@ foreach corner $corners {
         lappend decks {*}[lsort [glob -nocomplain [file join $base spec * * run.sp]]]
     }
     if {[llength $decks] == 0} {
-        lappend definitions [list $corner "no run" "" "" "" ""]
-        lappend open "$corner: signoff ran no bench (see build/crossings/$corner.log)"
+        lappend definitions [list $corner "not run" "" "" "" ""]
+        lappend open "$corner: not run"
         continue
     }
     set c [corner_of [lindex $decks 0]]
@@ -110,18 +110,24 @@ foreach corner $corners {
         set run [file dirname $deck]
         set bench [file tail [file dirname $run]]
         set log [file join $run run.log]
-        set seconds [expr {[file exists $log] ? [file mtime $log] - [file mtime [file join $run run.log.cmd]] : "none"}]
-        set stop ""
+        set post [file join $run post.log]
+        set seconds unknown
+        set end "not run"
         if {[file exists $log]} {
+            # the log is created when ngspice starts and last written when it ends
+            set born [exec stat -c %W $log]
+            if {$born > 0} {
+                set seconds [expr {[file mtime $log] - $born}]
+            }
+            set end [expr {[file exists $post] && [file size $post] > 0 ? "finished" : "stopped"}]
             foreach line [split [read_file $log] "\n"] {
                 if {[regexp -nocase {timestep too small|aborted|^error} $line]} {
-                    set stop [string trim $line]
+                    set end [string trim $line]
                     break
                 }
             }
         }
-        lappend runs [list [file tail $run] $bench $seconds [expr {$stop eq "" ? "finished" : $stop}]]
-        set post [file join $run post.log]
+        lappend runs [list [file tail $run] $bench $seconds $end]
         if {[file exists $post]} {
             foreach line [split [read_file $post] "\n"] {
                 if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -141,8 +147,8 @@ foreach corner $corners {
         foreach row [table_rows $table] {
             lassign $row about limit worst unit where least greatest status
             lappend results [list $corner $about $limit $worst $unit $status]
-            if {![string match "met*" $status]} {
-                lappend open "$corner: $about, $status (worst $worst $unit)"
+                if {[string match "not *" $status] || [string match "missed*" $status]} {
+                lappend open "$corner: $about, $status"
             }
         }
     }
@@ -158,10 +164,10 @@ puts "Crossings
 dhomax is signed off at its three corners (typical, slow and fast). Each
 block's shortest benches (step, loop, psrr, pretrim on two mismatch samples,
 and trim) are also run once at the crossings that the specification's ranges
-allow, outside CI. The crossings are the corners of
+allow, outside CI, by \`make crossings\`. The crossings are the corners of
 crossings/dhomax_crossings.toml, which reuses the benches and cells of the
-sign-off configuration. Every figure below is from the runs of \`make
-crossings\` on $date at commit $commit, $netlist.
+sign-off configuration. Every figure below is from the crossing runs in
+build/crossings of $date, $netlist. This file was generated at commit $commit.
 
 Corners
 -------
@@ -226,7 +232,8 @@ if {[llength $open] == 0} {
 puts "Runs
 ----
 
-Run time is the wall time of each ngspice run, three at a time on one machine.
+Run time is the wall time of each ngspice run, at most three at a time on a shared
+machine of eight cores. A run that was stopped left no figures.
 
 [list_table {ngspice runs} {20 12 12 56} {Run Bench {Time (s)} {End}} $runs]
 

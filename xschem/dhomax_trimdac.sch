@@ -37,12 +37,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 120 -600 0 0 {name=MPO0 l=0.4u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 140 -630 0 1 {name=l_MPO0_s lab=p0}
 C {lab_pin.sym} 100 -600 0 0 {name=l_MPO0_g lab=B0B}
 C {lab_pin.sym} 140 -570 0 1 {name=l_MPO0_d lab=PSUM}
-C {lab_pin.sym} 140 -600 0 1 {name=l_MPO0_b lab=VDD}
+C {lab_pin.sym} 140 -600 0 1 {name=l_MPO0_b lab=p0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -600 0 0 {name=MPD0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 1 {name=l_MPD0_s lab=p0}
 C {lab_pin.sym} 260 -600 0 0 {name=l_MPD0_g lab=B0}
 C {lab_pin.sym} 300 -570 0 1 {name=l_MPD0_d lab=M}
-C {lab_pin.sym} 300 -600 0 1 {name=l_MPD0_b lab=VDD}
+C {lab_pin.sym} 300 -600 0 1 {name=l_MPD0_b lab=p0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 -700 0 0 {name=MP1 l=10u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -730 0 1 {name=l_MP1_s lab=VDD}
 C {lab_pin.sym} 440 -700 0 0 {name=l_MP1_g lab=VBPT}
@@ -52,12 +52,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 380 -600 0 0 {name=MPO1 l=0.4u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 400 -630 0 1 {name=l_MPO1_s lab=p1}
 C {lab_pin.sym} 360 -600 0 0 {name=l_MPO1_g lab=B1B}
 C {lab_pin.sym} 400 -570 0 1 {name=l_MPO1_d lab=PSUM}
-C {lab_pin.sym} 400 -600 0 1 {name=l_MPO1_b lab=VDD}
+C {lab_pin.sym} 400 -600 0 1 {name=l_MPO1_b lab=p1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -600 0 0 {name=MPD1 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -630 0 1 {name=l_MPD1_s lab=p1}
 C {lab_pin.sym} 520 -600 0 0 {name=l_MPD1_g lab=B1}
 C {lab_pin.sym} 560 -570 0 1 {name=l_MPD1_d lab=M}
-C {lab_pin.sym} 560 -600 0 1 {name=l_MPD1_b lab=VDD}
+C {lab_pin.sym} 560 -600 0 1 {name=l_MPD1_b lab=p1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -700 0 0 {name=MP2 l=10u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -730 0 1 {name=l_MP2_s lab=VDD}
 C {lab_pin.sym} 700 -700 0 0 {name=l_MP2_g lab=VBPT}
@@ -67,12 +67,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 640 -600 0 0 {name=MPO2 l=0.4u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 660 -630 0 1 {name=l_MPO2_s lab=p2}
 C {lab_pin.sym} 620 -600 0 0 {name=l_MPO2_g lab=B2B}
 C {lab_pin.sym} 660 -570 0 1 {name=l_MPO2_d lab=PSUM}
-C {lab_pin.sym} 660 -600 0 1 {name=l_MPO2_b lab=VDD}
+C {lab_pin.sym} 660 -600 0 1 {name=l_MPO2_b lab=p2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MPD2 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l_MPD2_s lab=p2}
 C {lab_pin.sym} 780 -600 0 0 {name=l_MPD2_g lab=B2}
 C {lab_pin.sym} 820 -570 0 1 {name=l_MPD2_d lab=M}
-C {lab_pin.sym} 820 -600 0 1 {name=l_MPD2_b lab=VDD}
+C {lab_pin.sym} 820 -600 0 1 {name=l_MPD2_b lab=p2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -700 0 0 {name=MP3 l=10u w=20u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 1 {name=l_MP3_s lab=VDD}
 C {lab_pin.sym} 960 -700 0 0 {name=l_MP3_g lab=VBPT}
@@ -82,12 +82,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MPO3 l=0.4u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 920 -630 0 1 {name=l_MPO3_s lab=p3}
 C {lab_pin.sym} 880 -600 0 0 {name=l_MPO3_g lab=B3B}
 C {lab_pin.sym} 920 -570 0 1 {name=l_MPO3_d lab=PSUM}
-C {lab_pin.sym} 920 -600 0 1 {name=l_MPO3_b lab=VDD}
+C {lab_pin.sym} 920 -600 0 1 {name=l_MPO3_b lab=p3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -600 0 0 {name=MPD3 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -630 0 1 {name=l_MPD3_s lab=p3}
 C {lab_pin.sym} 1040 -600 0 0 {name=l_MPD3_g lab=B3}
 C {lab_pin.sym} 1080 -570 0 1 {name=l_MPD3_d lab=M}
-C {lab_pin.sym} 1080 -600 0 1 {name=l_MPD3_b lab=VDD}
+C {lab_pin.sym} 1080 -600 0 1 {name=l_MPD3_b lab=p3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -700 0 0 {name=MP4 l=10u w=40u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -730 0 1 {name=l_MP4_s lab=VDD}
 C {lab_pin.sym} 1220 -700 0 0 {name=l_MP4_g lab=VBPT}
@@ -97,13 +97,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -600 0 0 {name=MPO4 l=0.4u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 1180 -630 0 1 {name=l_MPO4_s lab=p4}
 C {lab_pin.sym} 1140 -600 0 0 {name=l_MPO4_g lab=B4B}
 C {lab_pin.sym} 1180 -570 0 1 {name=l_MPO4_d lab=PSUM}
-C {lab_pin.sym} 1180 -600 0 1 {name=l_MPO4_b lab=VDD}
+C {lab_pin.sym} 1180 -600 0 1 {name=l_MPO4_b lab=p4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -600 0 0 {name=MPD4 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -630 0 1 {name=l_MPD4_s lab=p4}
 C {lab_pin.sym} 1300 -600 0 0 {name=l_MPD4_g lab=B4}
 C {lab_pin.sym} 1340 -570 0 1 {name=l_MPD4_d lab=M}
-C {lab_pin.sym} 1340 -600 0 1 {name=l_MPD4_b lab=VDD}
+C {lab_pin.sym} 1340 -600 0 1 {name=l_MPD4_b lab=p4}
 T {steering: on to PSUM, off into M} 200 -520 0 0 0.25 0.25 {}
+T {Each steering pair sits in its own n-well on its unit's drain, and the sign pair in one on PSUM. With their wells on VDD they passed VREFL with some 1.9 V of back bias, right at their threshold at the slow corner, and every calibrating run there stopped at a clock edge.} 200 -470 0 0 0.2 0.2 {}
 T {Off currents of both polarities go into M and cancel there, so the unit drains hardly move when a code changes.} 200 -495 0 0 0.2 0.2 {}
 T {NMOS sinks, 1u/16u units, long for matching} 200 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN0 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -198,12 +199,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 40 0 0 {name=MSPG l=0.4u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} 220 10 0 1 {name=l_MSPG_s lab=PSUM}
 C {lab_pin.sym} 180 40 0 0 {name=l_MSPG_g lab=SGN}
 C {lab_pin.sym} 220 70 0 1 {name=l_MSPG_d lab=G}
-C {lab_pin.sym} 220 40 0 1 {name=l_MSPG_b lab=VDD}
+C {lab_pin.sym} 220 40 0 1 {name=l_MSPG_b lab=PSUM}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 40 0 0 {name=MSPM l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 10 0 1 {name=l_MSPM_s lab=PSUM}
 C {lab_pin.sym} 340 40 0 0 {name=l_MSPM_g lab=SGNB}
 C {lab_pin.sym} 380 70 0 1 {name=l_MSPM_d lab=M}
-C {lab_pin.sym} 380 40 0 1 {name=l_MSPM_b lab=VDD}
+C {lab_pin.sym} 380 40 0 1 {name=l_MSPM_b lab=PSUM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 40 0 0 {name=MSNM l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l_MSNM_d lab=M}
 C {lab_pin.sym} 500 40 0 0 {name=l_MSNM_g lab=SGNB}
