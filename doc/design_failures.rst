@@ -171,7 +171,7 @@ Timestep too small again after the trim DAC and bias rework
    85 us). These were single runs at each setting, so the cause is not pinned
    down, and a stop at another edge remains possible.
 
-Timestep too small in most calibrating runs of a whole sign-off (fixed)
+Timestep too small in most calibrating runs of a whole sign-off (partly fixed)
    The first whole `signoff run` on the first cells (commit 4cf5c9e,
    schematic) stopped with 'timestep too small' in all six static runs, all
    three tie runs, the slow function run and the typical supply run. The
@@ -240,13 +240,41 @@ A clock toggling VDD-side gates after calibration
    the function bench, besides the switching noise next to the selector. The
    clock is now gated on VDDL ahead of its level shifter, in dhomax_clockgate.
 
-Trim sweep too slow at the slow corner (not fixed)
-   The trim bench is a DC sweep of every code, and each code flips the
-   level shifters of its bits, so nearly every point needs dynamic gmin
-   stepping: about 10 s a point at typical and fast (40 to 45 minutes for the
-   252 points). At slow, -40 C, the same sweep also warns of a singular matrix at
-   dhomax_core's Miller nulling node z1, which in DC hangs only on its rppd
-   resistor, and it had done 33 of the 252 points after 28 minutes of the whole
-   run of 24 December, so it cannot finish inside the bench's 90-minute limit.
-   A form of the bench that steps the codes in one transient, or that holds
-   the level shifters' states between points, is next.
+Timestep too small at the slow corner and at one typical edge (not fixed)
+   With the fixes above, the calibrating runs still stopped at rising clock
+   edges at slow: in a `.ci/run` of commit b63e423, stopped before its end,
+   function at 40 us, static at 57 and 37 us (seeds 1 and 2) and tie at 40 us,
+   all during the first input's searches. A function run at typical on the
+   older sequencer timing stopped at 52.000 us, and a replay of its sequencer outputs without any
+   XSPICE device stopped there too, with vdd blamed, and also with 40 Newton
+   iterations a step. So that stop is in the analog solution, and it is not a
+   matter of too few iterations.
+
+   The saved state at 52.000 us showed every comparator node settled and
+   defined. The trim DAC under search had its steering PMOS switches passing
+   VREFL with their n-wells on VDD, some 1.9 V of back bias, so PSUM and the
+   unit drains sat 0.4 to 0.6 V above M, held by switches near their
+   threshold. Those switches now sit in wells on their own sources (commit
+   a6b86a7). With that change the slow static run of seed 2 ran past its stop
+   at 37 us, but the slow function, static seed 1 and tie runs still stopped,
+   at 47, 54 and 42 us. The cause of the slow-corner stops is open, and the
+   rows that these runs judge stay in signoff/pending. The next step is a
+   replay deck at slow with its whole state saved, as was done at typical.
+
+Pretrim operating points that do not converge (not fixed)
+   In the whole run of commit a6b86a7 the pretrim operating point of mismatch
+   seed 18 at typical failed under every homotopy ngspice tries, with vdd
+   blamed, and at the crossing ss with bcs passives seed 1 failed the same way
+   (Crossings). The other 39 seeds and the same seeds at other corners
+   converge. The static bench's operating point at t = 0, with both supplies
+   at zero, also converged only through ngspice's transient fallback. None of
+   these was looked into yet; they are in the pending list.
+
+Trim sweep too slow at the slow corner (fixed)
+   The trim bench was a DC sweep of every code, and each code flips the level
+   shifters of its bits, so nearly every point needed dynamic gmin stepping:
+   about 10 s a point at typical and fast, and at slow it had done 33 of the
+   252 points after 28 minutes. The bench is now one transient staircase of
+   codes for each input, 3 us a code, each read once flat. A DC operating
+   point at codes 0, +31 and -31 agreed with it within 1 uV at typical. With
+   KLU the staircase takes about 10 minutes at slow.

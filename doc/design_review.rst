@@ -135,8 +135,11 @@ row says that it is not made yet.
      - Keepers on every level shifter output; the latch's tail reset to VSS,
        its set-reset latch rebuilt from weak cross-coupled inverters and PMOS
        set devices, and its enable stack node held low while disabled.
-     - function, static and tie runs of the whole run named in the README, at
-       every corner and seed; Design failures, Benches
+     - function, static and tie runs of the whole run named in the README:
+       every run at typical and fast and the slow static run of seed 2 get
+       through; the slow function, tie and seed-1 static runs still stop at a
+       rising clock edge, so those rows are open in the pending list (Design
+       failures, Benches)
    * - 15
      - The supply run at typical stopped at 823.5 us as BIAS_OK's detector
        flipped near 2.72 V, and a static run at typical stopped at 16.75 us in
@@ -146,7 +149,8 @@ row says that it is not made yet.
      - 14 fF from S1 to VSS; the latch fixes of case 14 also removed the
        supply run's stop, since with the comparator disabled its tail and
        stacked nodes floated on VDD as it ramped.
-     - supply and static runs of the whole run named in the README
+     - supply runs at every corner and static runs at typical of the whole run
+       named in the README
    * - 16
      - A whole sign-off took 6888 s, 96 % of the 7200 s after which a landing
        is refused. The DC trim sweep spent about 10 s a point on gmin stepping

@@ -39,49 +39,60 @@ approximation on a signed trim current through a 10 kOhm resistor in series with
 input device's gate. It repeats the search with the comparator inputs exchanged and
 rounds the mean of the two codes, so the comparator's own offset cancels. CAL_DONE
 rises two clocks after the inputs return to their pins and means that OUT is valid.
-The sequencer starts over whenever BIAS_OK falls, and BIAS_OK needs both the bias
-current and about 2.7 V or more on VDD (2.79 V at slow and 2.66 V at fast in the
-whole run of commit 4cf5c9e, schematic; the typical run stops, see Results).
+The sequencer starts over whenever BIAS_OK falls. BIAS_OK needs both the bias
+current and about 2.7 V or more on VDD, and the sequencer waits eight clocks after
+it rises, so that the trim DACs' bias lines have settled before the first search.
 
 ## Results
 
-Figures are from one whole `signoff run signoff/dhomax.toml` of commit 4cf5c9e on
-the schematic (no layout is drawn yet), on 24 December; the cells and benches have
-not changed since. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
--40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 C, bcs). The list of
-rows that are still open, with their best figures, is signoff/pending.
+Figures are from the whole `.ci/run` of commit a6b86a7 on a clean clone, on 25
+December, which took 42 minutes on eight cores. dhomax_core is drawn (3895 um2,
+doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
+other cells are schematics with estimated wire loads. So settling and both supply
+rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V,
+125 C, bcs). The list of open items, with their best figures, is signoff/pending,
+and doc/bench_times.rst gives each bench's time.
 
-Most runs that calibrate stop with 'timestep too small' during calibration: all
-six static runs, all three tie runs, the function run at slow and the supply run
-at typical. Those rows have no figure there, and are open; Design failures,
-Benches, says what is known of the stops.
+Every calibrating run at typical and fast, and the static run of seed 2 at slow,
+ran through. The slow function, tie and seed-1 static runs still stop with
+'timestep too small' during calibration, so those three rows have no slow figure
+and are open (Design failures, Benches).
 
 | Row | Limit | Figure | Corners with a figure |
 |---|---|---|---|
-| function_tt | -3 to 3 mV | -0.59 to 0.45 mV | tt |
-| function | -3 to 3 mV | -0.59 to 0.45 mV (tt), -0.22 to 0.69 mV (fast) | tt, fast; slow stops at 35 us |
-| power | at most 0.6 mW | 0.283 mW | tt |
-| error | -3 to 3 mV (stretch 1.5 mV) | none | every run stops |
-| tie_shift | -2 to 2 mV | none | every run stops |
-| pretrim_error (stretch, no limit) | | 3 sigma of 40 seeds: -9.24 to 8.21 mV | tt |
-| settling | at most 500 ns | 204 to 242 ns | all |
-| phase_margin | at least 55 deg | 67.6 to 84.2 deg | all |
-| psrr_dc | at least 50 dB | 95.6 to 133.1 dB | all |
-| psrr_1mhz | at least 20 dB (stretch 30 dB) | 44.8 to 46.7 dB | all |
-| trim_range | at least 15 mV | 19.76 to 19.84 mV (tt), 20.44 to 20.49 mV (fast) | tt, fast; slow cannot finish in 90 minutes |
-| trim_step | at most 1 mV | 0.64 mV (tt), 0.66 mV (fast) | tt, fast |
-| late_supply_threshold | at most 2.9 V | 2.79 V (slow), 2.66 V (fast) | slow, fast; tt stops at 823.5 us |
-| late_supply_low | at most 0.3 V | under 1 uV | slow, fast |
-| late_supply_shift | -1 to 1 mV | 0.011 mV (slow), 0.027 mV (fast) | slow, fast |
+| function_tt | -3 to 3 mV | -0.18 to 0.66 mV | tt |
+| function | -3 to 3 mV | -0.18 to 0.66 mV (tt), -0.22 to 0.69 mV (fast) | tt, fast; slow stops at 47 us |
+| power | at most 0.6 mW | 0.289 mW | tt |
+| error (stretch 1.5 mV) | -3 to 3 mV | -0.44 to 0.40 mV | tt and fast on both seeds, slow on seed 2; slow seed 1 stops at 54 us |
+| tie_shift | -2 to 2 mV | -0.23 to -0.14 mV (tt), -0.33 to -0.19 mV (fast) | tt, fast; slow stops at 42 us |
+| pretrim_error (stretch, no limit) | | not read: seed 18 has no operating point | tt |
+| settling | at most 500 ns | 217 to 263 ns | all |
+| phase_margin | at least 55 deg | 64.8 to 82.0 deg | all, winner at 0.3, 0.9 and 1.5 V, alone and tied |
+| psrr_dc | at least 50 dB | 97.0 to 149.7 dB | all |
+| psrr_1mhz | at least 20 dB (stretch 30 dB) | 45.1 to 46.7 dB | all |
+| trim_range | at least 15 mV | 19.8 to 21.3 mV | all |
+| trim_step | at most 1 mV | 0.64 to 0.69 mV | all |
+| late_supply_threshold | at most 2.9 V | 2.67 to 2.79 V | all |
+| late_supply_low | at most 0.3 V | under 1 uV | all |
+| late_supply_shift | -1 to 1 mV | -0.018 to 0.0002 mV | all |
+| comparator_startup | no wrong decision | 0 wrong of 18 | all |
+| core_error (dhomax_core alone) | -3 to 3 mV | within 0.04 mV | all |
+| core_area (dhomax_core alone) | at most 10000 um2 | 3895 um2 | drawn |
 
-The calibration took 70 clock cycles at typical and 69 at fast from RST_N release,
-and left codes of -1, 0, 0, 0 at typical and all zero at fast.
+The calibration took 77 clock cycles at typical and 76 at fast from RST_N release,
+BIAS_OK's wait included, and left all codes at zero without mismatch. With
+mismatch it left codes from -5 to 1. The core passes DRC and LVS, and the
+project's own rule script measures 5.1 um as the worst LU.b distance (limit
+20 um) and no wide-metal spacing violation. Both planted faults were caught: the
+VBP diode typed ten times too wide fails settling, and the mirror diode's missing
+drain strap fails LVS.
 
 ## Using it
 
 The project needs the chip image's tools on PATH: ngspice 45 with d_cosim and
-Icarus, xschem, Icarus Verilog, Yosys, Tcl, and `signoff`, the sign-off command
-that judges every row of the specification against the limits in
+Icarus, xschem, Icarus Verilog, Yosys, Magic, KLayout, Tcl, and `signoff`, the
+sign-off command that judges every row of the specification against the limits in
 signoff/dhomax.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -95,16 +106,21 @@ and the tests:
     make test
 
 `make check` runs `signoff run` on every configuration in signoff/, which is what
-CI does after the tests (.ci/run). A whole run took 6888 s in CI for commit
-4cf5c9e. The trim sweep at the slow corner cannot finish inside its 90-minute
-limit (signoff/pending).
+CI does after the tests and the rule checks (.ci/run). The other targets are
+`make layout` (the drawn core, into build/layout/), `make rules` (the project's own
+LU.b and wide-metal spacing measurement on it), `make layout-png` (the layout
+picture in doc/) and `make crossings` (the short benches at the crossings, outside
+CI, recorded in doc/crossings.rst).
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, netlisted by make into build/xschem/ |
 | spice/ | assemblies: dhomax_trim, dhomax_comparator, dhomax_analog |
+| layout/ | the Magic Tcl script that draws dhomax_core, and its GDS and picture helpers |
 | rtl/dhomax_seq.sv | calibration sequencer |
 | benches/ | ngspice decks, and the d_cosim wrapper of the sequencer |
-| scripts/ | the measurements that read the benches' output |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| scripts/ | the measurements that read the benches' output, and the rule script |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and its report generator |
+| tests/ | tests of the scripts, their cases, and the planted faults |
+| doc/ | design review, design failures, crossings, bench times and the layout picture |
