@@ -46,7 +46,9 @@ it rises, so that the trim DACs' bias lines have settled before the first search
 ## Results
 
 Figures are from the whole `.ci/run` of commit a6b86a7 on a clean clone, on 25
-December, which took 42 minutes on eight cores. dhomax_core is drawn (3895 um2,
+December, which took 42 minutes on eight cores. A second whole run, of commit
+edfe076, which changed only documents and the pending list, gave the same figures
+and verdicts in 40 minutes. dhomax_core is drawn (3895 um2,
 doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
 other cells are schematics with estimated wire loads. So settling and both supply
 rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
