@@ -313,29 +313,25 @@ foreach k {3 4} plate_y {45.5 1.2} wire_y {44.5 0.2} {
     rect metal7 16.05 $wire_y [expr {$xc + 1.1}] [expr {$wire_y + 2.0}]
 }
 
-# via2 wherever a metal3 line crosses a column of its own net
-foreach column $columns {
-    lassign $column net x y1 y2
-    foreach line $lines {
-        lassign $line lnet x1 x2 ly1 ly2
-        if {$lnet ne $net || $x < $x1 + 0.1 || $x > $x2 - 0.1} continue
-        set yc [expr {($ly1 + $ly2) / 2.0}]
-        if {$yc - 0.095 < $y1 + 0.045 || $yc + 0.095 > $y2 - 0.045} continue
-        via via2 $x $yc
+# A via wherever an upright (column or vertical) crosses a metal3 line of its
+# own net, kept margin um inside the upright's ends
+proc crossing_vias {type uprights margin} {
+    global lines
+    foreach upright $uprights {
+        lassign $upright net x y1 y2
+        foreach line $lines {
+            lassign $line lnet x1 x2 ly1 ly2
+            if {$lnet ne $net || $x < $x1 + 0.1 || $x > $x2 - 0.1} continue
+            set yc [expr {($ly1 + $ly2) / 2.0}]
+            if {$yc < $y1 + $margin || $yc > $y2 - $margin} continue
+            via $type $x $yc
+        }
     }
 }
 
-# via3 wherever a metal4 vertical crosses a metal3 line of its own net
-foreach vertical $verticals {
-    lassign $vertical net x y1 y2
-    foreach line $lines {
-        lassign $line lnet x1 x2 ly1 ly2
-        if {$lnet ne $net || $x < $x1 + 0.1 || $x > $x2 - 0.1} continue
-        set yc [expr {($ly1 + $ly2) / 2.0}]
-        if {$yc < $y1 + 0.15 || $yc > $y2 - 0.15} continue
-        via via3 $x $yc
-    }
-}
+# via2 on the metal2 columns, via3 on the metal4 verticals
+crossing_vias via2 $columns 0.14
+crossing_vias via3 $verticals 0.15
 
 foreach v $vias {
     lassign $v type x1 y1 x2 y2
