@@ -24,10 +24,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* KLU gives the same figures as the default solver, which spends most of a
-* cold run factoring the matrix.
-option klu
-
 * one winner at 0.3 V
 alter vtian acmag=1
 alter itian acmag=0

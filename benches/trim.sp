@@ -74,10 +74,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* KLU gives the same figures as the default solver, which spends most of a
-* cold run factoring the matrix.
-option klu
-
 * staircase timing
 let hold = 3u
 let first = 20u

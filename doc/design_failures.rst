@@ -257,9 +257,22 @@ Timestep too small at the slow corner and at one typical edge (not fixed)
    threshold. Those switches now sit in wells on their own sources (commit
    a6b86a7). With that change the slow static run of seed 2 ran past its stop
    at 37 us, but the slow function, static seed 1 and tie runs still stopped,
-   at 47, 54 and 42 us. The cause of the slow-corner stops is open, and the
-   rows that these runs judge stay in signoff/pending. The next step is a
-   replay deck at slow with its whole state saved, as was done at typical.
+   at 47, 54 and 42 us.
+
+   We then recorded the slow function run's sequencer outputs and replayed
+   them at slow with no XSPICE device. The replay stopped at 47.000 us too,
+   with vdd blamed, so this stop is also in the analog solution. The state
+   saved up to the stop was settled: 0.1 mA from VDD, the latch decided and
+   every node within the rails. The stop did not follow one cell. With VDD
+   driven straight from its source, in place of through the bench's 1 Ohm,
+   the replay ran through, and it also ran through with only the comparator,
+   only the core, or only the bias cell, the multiplexers and their level
+   shifters moved onto a second, ideal VDD. With only the four trim DACs
+   moved it still stopped. A stop that any of three unrelated changes
+   removes has not been located, so none of these is taken as a fix. The
+   cause of the slow-corner stops is open, and the rows that these runs
+   judge stay in signoff/pending. These replays were debugging decks of the
+   schematic cells with the extracted core, outside the project.
 
 Pretrim operating points that do not converge (not fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch

@@ -107,5 +107,9 @@ cload out 0 2p
 
 * KLU in place of Sparse 1.3: at the slow corner Sparse spent 70 % of a
 * clocked run re-pivoting its factorisation (198 s of 285 s for 2.6 us of the
-* startup bench), KLU 5 s, with the same time points
-.options method=gear reltol=1e-4 klu
+* startup bench), KLU 5 s, with the same time points.
+* KLU at its default pivot threshold (pivrel 1e-3) left microvolt errors on the
+* MOS models' internal noise nodes, so Newton took about 20 iterations a time
+* point where Sparse takes 2, and one pretrim operating point (mismatch seed
+* 18) failed where Sparse converged. At 0.1 both behave as with Sparse.
+.options method=gear reltol=1e-4 klu pivrel=0.1

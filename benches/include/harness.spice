@@ -49,7 +49,7 @@ xsequencer vddl 0 clk rst_n bias_ok cmp_out
 * protection comparator and ADC channel
 cload out 0 2p
 
-* KLU in place of Sparse 1.3: at the slow corner Sparse spent 70 % of a
-* clocked run re-pivoting its factorisation (198 s of 285 s for 2.6 us of the
-* startup bench), KLU 5 s, with the same time points
+* KLU, as in the fixed-input benches. Its pivot threshold stays at the default
+* here, because at 0.1 these runs stopped with 'timestep too small' just after
+* the supply ramp, at typical as well as at slow.
 .options method=gear reltol=1e-4 klu
