@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes doc/crossings.rst from a crossings run: tclsh crossings/report.tcl RUN_FOLDER CORNER...
+# Writes doc/crossings.rst from a crossings run: tclsh crossings/report.tcl ?-tie TIE_FOLDER? RUN_FOLDER CORNER...
 
 proc read_file {path} {
     set channel [open $path r]
@@ -58,10 +58,52 @@ proc list_table {title widths header rows} {
     return [join $lines "\n"]
 }
 
+# time and end of each ngspice run, and the figures its post-processing printed
+proc scan_runs {decks printed_name key} {
+    upvar $printed_name printed
+    set runs {}
+    foreach deck $decks {
+        set run [file dirname $deck]
+        set bench [file tail [file dirname $run]]
+        set log [file join $run run.log]
+        set post [file join $run post.log]
+        set seconds unknown
+        set end "not run"
+        if {[file exists $log]} {
+            # the log is created when ngspice starts and last written when it ends
+            set born [exec stat -c %W $log]
+            if {$born > 0} {
+                set seconds [expr {[file mtime $log] - $born}]
+            }
+            set end [expr {[file exists $post] && [file size $post] > 0 ? "finished" : "stopped"}]
+            foreach line [split [read_file $log] "\n"] {
+                if {[regexp -nocase {timestep too small|aborted|^error} $line]} {
+                    set end [string trim $line]
+                    break
+                }
+            }
+        }
+        lappend runs [list [file tail $run] $bench $seconds $end]
+        if {[file exists $post]} {
+            foreach line [split [read_file $post] "\n"] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                    dict lappend printed $key [list $bench $name $value]
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+set tie_folder {}
+if {[lindex $argv 0] eq "-tie"} {
+    set tie_folder [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv folder
 set corners [lrange $argv 1 end]
 if {$folder eq {} || [llength $corners] == 0} {
-    puts stderr "usage: report.tcl RUN_FOLDER CORNER..."
+    puts stderr "usage: report.tcl ?-tie TIE_FOLDER? RUN_FOLDER CORNER..."
     exit 2
 }
 set commit [exec git describe --always --dirty]
@@ -106,36 +148,7 @@ foreach corner $corners {
     lappend definitions [list $corner [dict get $c process] [dict get $c vdd] [dict get $c vddl] \
         [dict get $c temperature] "[dict get $c resistors] / [dict get $c capacitors]"]
 
-    foreach deck $decks {
-        set run [file dirname $deck]
-        set bench [file tail [file dirname $run]]
-        set log [file join $run run.log]
-        set post [file join $run post.log]
-        set seconds unknown
-        set end "not run"
-        if {[file exists $log]} {
-            # the log is created when ngspice starts and last written when it ends
-            set born [exec stat -c %W $log]
-            if {$born > 0} {
-                set seconds [expr {[file mtime $log] - $born}]
-            }
-            set end [expr {[file exists $post] && [file size $post] > 0 ? "finished" : "stopped"}]
-            foreach line [split [read_file $log] "\n"] {
-                if {[regexp -nocase {timestep too small|aborted|^error} $line]} {
-                    set end [string trim $line]
-                    break
-                }
-            }
-        }
-        lappend runs [list [file tail $run] $bench $seconds $end]
-        if {[file exists $post]} {
-            foreach line [split [read_file $post] "\n"] {
-                if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-                    dict lappend printed $corner [list $bench $name $value]
-                }
-            }
-        }
-    }
+    lappend runs {*}[scan_runs $decks printed $corner]
 
     foreach base $bases {
         set table [file join $base spec table.md]
@@ -237,5 +250,53 @@ machine of eight cores. A run that was stopped left no figures.
 
 [list_table {ngspice runs} {20 12 12 56} {Run Bench {Time (s)} {End}} $runs]
 
-The tie bench on both mismatch seeds (\`make crossings-tie\`) calibrates first and
-runs long. It is not part of this record."
+Each calibrating run of the tie bench is listed in the next section.
+"
+
+# the tie bench on both mismatch seeds, at the sign-off corners
+puts "Tie bench on both mismatch seeds
+--------------------------------
+"
+set tie_decks [lsort [glob -nocomplain [file join $tie_folder spec * * run.sp]]]
+if {$tie_folder eq {} || [llength $tie_decks] == 0} {
+    puts "Not run: \`make crossings-tie\` left no runs in [expr {$tie_folder eq {} ? {its folder} : $tie_folder}].\n"
+    exit 0
+}
+set tie_printed [dict create]
+set tie_runs [scan_runs $tie_decks tie_printed tie]
+set tie_results {}
+set tie_table [file join $tie_folder spec table.md]
+if {[file exists $tie_table]} {
+    foreach row [table_rows $tie_table] {
+        lassign $row about limit worst unit where least greatest status
+        lappend tie_results [list $about $limit $worst $unit $status]
+    }
+}
+set tie_date [clock format [file mtime $tie_folder] -format %Y-%m-%d -gmt 1]
+puts "The tie bench calibrates the whole macro and then moves from a single winner
+to ties of two and of four inputs. \`make crossings-tie\` runs it on two mismatch
+seeds at typical, slow and fast, from the runs in $tie_folder of $tie_date.
+"
+if {[llength $tie_results] == 0} {
+    puts "The run left no verdicts, so only the figures of the finished runs are
+listed.
+"
+} else {
+    puts "[list_table {Tie shift on two seeds} {36 12 10 8 34} {Row Limit Worst Unit Status} $tie_results]
+"
+}
+set tie_rows {}
+foreach run $tie_runs {
+    lassign $run name bench seconds end
+    set shift ""
+    set post [file join $tie_folder spec $bench $name post.log]
+    if {[file exists $post]} {
+        set values [regexp -all -line -inline {^shift_mv = (\S+)$} [read_file $post]]
+        set values [lmap {line value} $values {set value}]
+        if {[llength $values] > 0} {
+            set shift "[format %.3f [tcl::mathfunc::min {*}$values]] to [format %.3f [tcl::mathfunc::max {*}$values]]"
+        }
+    }
+    lappend tie_rows [list $name $shift $seconds $end]
+}
+puts "[list_table {Tie runs} {24 16 12 48} {Run {Shift (mV)} {Time (s)} End} $tie_rows]"

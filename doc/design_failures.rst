@@ -270,18 +270,67 @@ Timestep too small at the slow corner and at one typical edge (not fixed)
    shifters moved onto a second, ideal VDD. With only the four trim DACs
    moved it still stopped. A stop that any of three unrelated changes
    removes has not been located, so none of these is taken as a fix. The
+   solver is not the cause either: with Sparse 1.3 in place of KLU the slow
+   function run stopped at the same 47.000 us, after 30 minutes in place of
+   3, while at typical Sparse ran the whole function bench to the same
+   figures as KLU (-0.18 to 0.66 mV, 77 cycles) in about the same time. The
    cause of the slow-corner stops is open, and the rows that these runs
    judge stay in signoff/pending. These replays were debugging decks of the
    schematic cells with the extracted core, outside the project.
 
-Pretrim operating points that do not converge (not fixed)
+Pretrim operating points that do not converge (fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch
    seed 18 at typical failed under every homotopy ngspice tries, with vdd
    blamed, and at the crossing ss with bcs passives seed 1 failed the same way
-   (Crossings). The other 39 seeds and the same seeds at other corners
-   converge. The static bench's operating point at t = 0, with both supplies
-   at zero, also converged only through ngspice's transient fallback. None of
-   these was looked into yet; they are in the pending list.
+   (Crossings). The other 39 seeds converged.
+
+   The crossing's failure was older than the trim DAC change of commit
+   a6b86a7. Its runs had been made on the cells before it, in which node PSUM
+   of the first trim DAC sat 78 mV above G1, held only by the leakage of the
+   off switches and by a switch at the edge of conduction. With the switches'
+   wells on their own sources PSUM equals G1 within 40 nV, and both seeds
+   converge at that crossing (a `signoff sim` of the crossings configuration
+   at ss_bcs on the current cells, -1.22 and 0.00 mV).
+
+   Seed 18 was the solver. The same deck converged with Sparse 1.3 and with KLU
+   at a pivot threshold of 0.1, to the same OUT within 0.3 pV, and failed with
+   KLU at its default threshold (next note). With 0.1, all 40 seeds converge
+   at typical (`signoff sim` of the pretrim bench on 40 samples).
+
+   On the way we found that with the comparator disabled nothing sets its
+   set-reset latch. Across the 40 seeds the operating point put it in either
+   state, and on five seeds at the metastable point, with QP and QN near
+   1.3 V. The sequencer reads CMP_OUT only while the comparator is enabled,
+   so no decision depends on it, but the node is undefined. A small NMOS
+   device from QP to VSS, gated by the latch's ENB, defines it. It is not in
+   the design yet, because every change to the comparator is judged only by a
+   whole run of the calibrating benches, whose slow-corner stops are still
+   open. It is in the pending list.
+
+Twenty Newton iterations a time point with KLU (fixed in the fixed-input benches)
+   After KLU came in, the step bench took 605 s at typical, against 93 s
+   before. The time points were the same as with Sparse (about 3100 in 30 us),
+   but Newton took about 20 iterations a point in place of 2 (60761 against
+   6322 for the whole run). At its default pivot threshold (pivrel 1e-3) KLU
+   left 3 to 5 uV of error that changed from one solve to the next on the MOS
+   models' internal noise nodes, here those of the input devices of the bit-0
+   level shifters. Those nodes sit at 0 V, so 1 uV (vntol) is their whole
+   tolerance, and the convergence test kept failing. With pivrel at 0.05, 0.1
+   or 0.3 Newton takes 2 iterations a point. With 0.01 it still takes about
+   20, and with 1 the operating point fails on a singular matrix. The
+   fixed-input benches now set 0.1. In standalone runs of the signoff deck
+   the step bench went from 374 to 66 s at typical and from 177 to 66 s at
+   slow, and its settling figures moved by 0.001 ns at most.
+
+   The calibrating benches keep the default. With 0.1 the function run
+   stopped with 'timestep too small' at 20.006 us at typical, just after the
+   end of the supply ramp, with node S1B of the BIAS_OK detector blamed, and
+   the slow function run stopped at 20.0 us in the same way. Ending the ramp
+   at 19.7 us moved the stop to 19.78 us. With the detector replaced by a
+   copy of VDDL the run went on to 23.0 us and stopped at a rising clock edge
+   with vdd blamed, like the slow-corner stops above. So the accurate solver
+   shows these stops sooner, at typical too, and they are part of the open
+   item above.
 
 Trim sweep too slow at the slow corner (fixed)
    The trim bench was a DC sweep of every code, and each code flips the level

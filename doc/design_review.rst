@@ -3,8 +3,9 @@ Design review
 
 This table keeps the findings of the dhomax design review, in which the dhomax
 architecture was read against the dhomax specification and concrete cases were
-worked by hand, cases 11 to 13 of a second reading of the architecture, and
-cases 14 to 18 of a review of the first whole sign-off run. Each
+worked by hand, cases 11 to 13 of a second reading of the architecture,
+cases 14 to 18 of a review of the first whole sign-off run, and case 19 of
+the bench times that followed it. Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -181,3 +182,16 @@ row says that it is not made yet.
        checks its decisions with OUT 0.6 V and 50 mV either side of VREFL.
      - startup bench (comparator_startup of the project's configuration) at
        every corner
+   * - 19
+     - The step bench took 605 s at typical, six times its time before KLU,
+       and the pretrim operating point of mismatch seed 18 failed. KLU at its
+       default pivot threshold left microvolt errors on the MOS models'
+       internal noise nodes, so Newton took about 20 iterations a time point
+       and the seed-18 homotopy never converged, while Sparse converged.
+     - minor
+     - The fixed-input benches set KLU's pivot threshold to 0.1, which gives
+       Sparse's 2 iterations a point and the same figures. The calibrating
+       benches keep the default, because with 0.1 they stop just after the
+       supply ramp (Design failures, Benches).
+     - step bench and the pretrim bench on its 40 seeds in the whole run
+       named in the README; Bench times

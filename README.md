@@ -111,8 +111,9 @@ and the tests:
 CI does after the tests and the rule checks (.ci/run). The other targets are
 `make layout` (the drawn core, into build/layout/), `make rules` (the project's own
 LU.b and wide-metal spacing measurement on it), `make layout-png` (the layout
-picture in doc/) and `make crossings` (the short benches at the crossings, outside
-CI, recorded in doc/crossings.rst).
+picture in doc/), `make crossings` (the short benches at the crossings, outside
+CI) and `make crossings-tie` (the tie bench on both mismatch seeds at the sign-off
+corners), both recorded in doc/crossings.rst.
 
 | Path | Contents |
 |---|---|
