@@ -90,7 +90,8 @@ crossings: all
 	   signoff sim crossings/dhomax_crossings.toml pretrim --corner CORNER --samples 2 -j 1 \
 	   --out build/crossings/CORNER-pretrim > build/crossings/CORNER-pretrim.log 2>&1 || failed=1; \
 	   exit $${failed:-0}' || status=1; \
-	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > doc/crossings.rst || status=1; \
+	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > build/crossings.rst \
+	  && mv build/crossings.rst doc/crossings.rst || status=1; \
 	exit $$status
 
 # the tie bench on both mismatch seeds; it calibrates first, so each run is long
@@ -98,7 +99,8 @@ crossings-tie: all
 	status=0; \
 	signoff sim crossings/dhomax_crossings.toml tie --corner tt,slow,fast --samples 2 -j $(CROSSING_JOBS) \
 	  --out build/crossings_tie > build/crossings_tie.log 2>&1 || status=1; \
-	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > doc/crossings.rst || status=1; \
+	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > build/crossings.rst \
+	  && mv build/crossings.rst doc/crossings.rst || status=1; \
 	exit $$status
 
 # LU.b and wide-metal spacing on the drawn core, measured by the project's own script

@@ -282,7 +282,10 @@ if {[llength $tie_results] == 0} {
 listed.
 "
 } else {
-    puts "[list_table {Tie shift on two seeds} {36 12 10 8 34} {Row Limit Worst Unit Status} $tie_results]
+    puts "Sign-off gives a row no figure when any of its runs stopped, so the shift of
+each run that finished is listed after the verdicts.
+
+[list_table {Tie shift on two seeds} {36 12 10 8 34} {Row Limit Worst Unit Status} $tie_results]
 "
 }
 set tie_rows {}
