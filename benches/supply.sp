@@ -3,6 +3,10 @@
 .include include/fixed.spice
 .param vdd_start = 0 t_vdd = 1m
 
+* Sparse 1.3 for this slow ramp: at fast, KLU took 76 s at its default pivot
+* threshold and over 19 minutes at 0.1, Sparse 38 s, with the same figures
+.options sparse
+
 xdut vdd 0 vddl in1 in2 in3 in4 out ibias vrefl vrefh
 + t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0
 + t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 t4_5 t4_4 t4_3 t4_2 t4_1 t4_0

@@ -320,7 +320,10 @@ Twenty Newton iterations a time point with KLU (fixed in the fixed-input benches
    20, and with 1 the operating point fails on a singular matrix. The
    fixed-input benches now set 0.1. In standalone runs of the signoff deck
    the step bench went from 374 to 66 s at typical and from 177 to 66 s at
-   slow, and its settling figures moved by 0.001 ns at most.
+   slow, and its settling figures moved by 0.001 ns at most. The supply
+   bench is the exception. Its 1 ms ramp at fast crawled with 0.1 (stopped
+   after 19 minutes in a whole run) and with 0.05, took 76 s at the default
+   and 38 s with Sparse 1.3, to the same figures, so that bench uses Sparse.
 
    The calibrating benches keep the default. With 0.1 the function run
    stopped with 'timestep too small' at 20.006 us at typical, just after the
