@@ -1,13 +1,16 @@
 Bench times
 ===========
 
-Each bench's time a run in the whole `.ci/run` of commit a6b86a7, on a clean
+Each bench's time a run in the whole `.ci/run` of commit 702c95a, on a clean
 clone with eight cores, on 25 December. Sign-off ran eight ngspice runs at a
-time, one thread each. A time is from the creation of the run's deck to the last
-write of its log, so it includes ngspice's start and the loading of the models,
-but no queueing. The whole `.ci/run` took 42 minutes (2532 s). Of that, the
-sign-off of signoff/dhomax.toml took 2082 s for its rows and 411 s for its
-planted fault, and that of signoff/dhomax_core.toml under half a minute.
+time, one thread each. For most of the run the machine also carried one or two
+other simulations and, for about ten minutes, a two-thread OpenROAD run, so the
+times are somewhat longer than on an idle machine. A time is from the creation of
+the run's deck to the last write of its log, so it includes ngspice's start and
+the loading of the models, but no queueing. The whole `.ci/run` took 41 minutes
+(2459 s). Of that, the sign-off of signoff/dhomax.toml took 2342 s for its rows
+and 73 s for its planted fault, and that of signoff/dhomax_core.toml under half
+a minute.
 
 .. list-table::
    :header-rows: 1
@@ -20,60 +23,64 @@ planted fault, and that of signoff/dhomax_core.toml under half a minute.
      - fast (s)
    * - function
      - 3
-     - 954
-     - 313 (stops at 47 us)
-     - 974
+     - 1244
+     - 340 (stops at 47 us)
+     - 1201
    * - static
      - 6
-     - 1031, 1063
-     - 363 (seed 1, stops at 54 us), 995
-     - 963, 956
+     - 1230, 1200
+     - 435 (seed 1, stops at 54 us), 1220
+     - 1176, 1249
    * - tie
      - 3
-     - 1011
-     - 208 (stops at 42 us)
-     - 961
-   * - startup
-     - 3
-     - 502
-     - 349
-     - 423
+     - 1355
+     - 293 (stops at 42 us)
+     - 1107
    * - trim
      - 3
-     - 612
-     - 587
-     - 674
-   * - step
+     - 741
+     - 735
+     - 730
+   * - startup
      - 3
-     - 605
-     - 218
-     - 466
-   * - loop
-     - 3
-     - 146
-     - 121
-     - 140
+     - 313
+     - 317
+     - 288
    * - supply
      - 3
-     - 100
-     - 163
-     - 97
+     - 54
+     - 217
+     - 68
+   * - loop
+     - 3
+     - 172
+     - 180
+     - 150
+   * - step
+     - 3
+     - 92
+     - 99
+     - 84
    * - psrr
      - 3
-     - 39
-     - 33
-     - 41
+     - 44
+     - 52
+     - 35
    * - pretrim
      - 40
-     - 15 on average, 32 at most
+     - 21 on average, 29 at most
      -
      -
 
-The planted circuit fault reruns the step bench at the three corners. A calibration costs about 10 minutes of a calibrating run at typical: the
-comparator's clock edges take about 300 time points a cycle. With an XSPICE
-device present ngspice cuts the transient tolerance trtol from 7 to 1, and
-restoring 7 took a 50 us static run from 11.1 to 6.7 minutes of CPU at typical.
-At slow, Sparse 1.3 spent 198 s of 285 s refactoring in 2.6 us of the startup
-bench, and KLU 5 s. The step bench's time at typical (605 s, against 93 s for a
-run of the same bench with Sparse before the level-shifter keepers and the
-latch changes) was not looked into yet.
+The planted circuit fault reruns the step bench at the three corners. The
+fixed-input benches now run KLU at a pivot threshold of 0.1, and the supply
+bench runs Sparse 1.3 (Design failures, Benches). Against the run of commit
+a6b86a7 that took the step bench from 466 to 605 s down to 84 to 99 s, the
+startup bench from 349 to 502 s down to about 300 s, and the planted fault from
+411 to 73 s. A calibrating run still takes about 20 minutes at typical and
+fast. Its clock edges cost about 300 time points a cycle, and with an XSPICE
+device present ngspice cuts trtol from 7 to 1 unless it is restored, which the
+calibrating benches do. These benches keep KLU's default pivot threshold
+(Design failures, Benches). Their Newton iterations a time point were not
+counted. They bound the whole run: twelve of them on eight cores take two
+waves.
