@@ -75,6 +75,9 @@ doc/dhomax_core_layout.png: build/layout/dhomax_core.gds layout/layout_png.py
 CROSSINGS := ss_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs shifter
 CROSSING_BENCHES := step loop psrr trim
 CROSSING_JOBS ?= 3
+# written beside the record first, so that it names a commit without itself changed
+CROSSINGS_REPORT = tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) \
+	> build/crossings.rst && mv build/crossings.rst doc/crossings.rst
 
 .PHONY: crossings crossings-tie
 # One signoff run a corner, so that each corner gets its own verdicts, and the
@@ -90,8 +93,7 @@ crossings: all
 	   signoff sim crossings/dhomax_crossings.toml pretrim --corner CORNER --samples 2 -j 1 \
 	   --out build/crossings/CORNER-pretrim > build/crossings/CORNER-pretrim.log 2>&1 || failed=1; \
 	   exit $${failed:-0}' || status=1; \
-	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > build/crossings.rst \
-	  && mv build/crossings.rst doc/crossings.rst || status=1; \
+	$(CROSSINGS_REPORT) || status=1; \
 	exit $$status
 
 # the tie bench on both mismatch seeds; it calibrates first, so each run is long
@@ -99,8 +101,7 @@ crossings-tie: all
 	status=0; \
 	signoff sim crossings/dhomax_crossings.toml tie --corner tt,slow,fast --samples 2 -j $(CROSSING_JOBS) \
 	  --out build/crossings_tie > build/crossings_tie.log 2>&1 || status=1; \
-	tclsh crossings/report.tcl -tie build/crossings_tie build/crossings $(CROSSINGS) > build/crossings.rst \
-	  && mv build/crossings.rst doc/crossings.rst || status=1; \
+	$(CROSSINGS_REPORT) || status=1; \
 	exit $$status
 
 # LU.b and wide-metal spacing on the drawn core, measured by the project's own script

@@ -58,9 +58,9 @@ proc list_table {title widths header rows} {
     return [join $lines "\n"]
 }
 
-# time and end of each ngspice run, and the figures its post-processing printed
-proc scan_runs {decks printed_name key} {
-    upvar $printed_name printed
+# name, bench, time and end of each ngspice run, and the figures that its
+# post-processing printed as {name value} pairs
+proc scan_runs {decks} {
     set runs {}
     foreach deck $decks {
         set run [file dirname $deck]
@@ -83,14 +83,15 @@ proc scan_runs {decks printed_name key} {
                 }
             }
         }
-        lappend runs [list [file tail $run] $bench $seconds $end]
+        set figures {}
         if {[file exists $post]} {
             foreach line [split [read_file $post] "\n"] {
                 if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-                    dict lappend printed $key [list $bench $name $value]
+                    lappend figures [list $name $value]
                 }
             }
         }
+        lappend runs [list [file tail $run] $bench $seconds $end $figures]
     }
     return $runs
 }
@@ -148,7 +149,13 @@ foreach corner $corners {
     lappend definitions [list $corner [dict get $c process] [dict get $c vdd] [dict get $c vddl] \
         [dict get $c temperature] "[dict get $c resistors] / [dict get $c capacitors]"]
 
-    lappend runs {*}[scan_runs $decks printed $corner]
+    foreach run [scan_runs $decks] {
+        lassign $run name bench seconds end figures
+        lappend runs [list $name $bench $seconds $end]
+        foreach figure $figures {
+            dict lappend printed $corner [list $bench {*}$figure]
+        }
+    }
 
     foreach base $bases {
         set table [file join $base spec table.md]
@@ -262,8 +269,7 @@ if {$tie_folder eq {} || [llength $tie_decks] == 0} {
     puts "Not run: \`make crossings-tie\` left no runs in [expr {$tie_folder eq {} ? {its folder} : $tie_folder}].\n"
     exit 0
 }
-set tie_printed [dict create]
-set tie_runs [scan_runs $tie_decks tie_printed tie]
+set tie_runs [scan_runs $tie_decks]
 set tie_results {}
 set tie_table [file join $tie_folder spec table.md]
 if {[file exists $tie_table]} {
@@ -290,15 +296,14 @@ each run that finished is listed after the verdicts.
 }
 set tie_rows {}
 foreach run $tie_runs {
-    lassign $run name bench seconds end
+    lassign $run name bench seconds end figures
+    set values [lmap figure $figures {
+        if {[lindex $figure 0] ne "shift_mv"} continue
+        lindex $figure 1
+    }]
     set shift ""
-    set post [file join $tie_folder spec $bench $name post.log]
-    if {[file exists $post]} {
-        set values [regexp -all -line -inline {^shift_mv = (\S+)$} [read_file $post]]
-        set values [lmap {line value} $values {set value}]
-        if {[llength $values] > 0} {
-            set shift "[format %.3f [tcl::mathfunc::min {*}$values]] to [format %.3f [tcl::mathfunc::max {*}$values]]"
-        }
+    if {[llength $values] > 0} {
+        set shift "[format %.3f [tcl::mathfunc::min {*}$values]] to [format %.3f [tcl::mathfunc::max {*}$values]]"
     }
     lappend tie_rows [list $name $shift $seconds $end]
 }

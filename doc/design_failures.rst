@@ -290,15 +290,18 @@ Pretrim operating points that do not converge (fixed)
    off switches and by a switch at the edge of conduction. With the switches'
    wells on their own sources PSUM equals G1 within 40 nV, and both seeds
    converge at that crossing (a `signoff sim` of the crossings configuration
-   at ss_bcs on the current cells, -1.22 and 0.00 mV).
+   at ss_bcs on the current cells, schematic with the extracted core, -1.22
+   and 0.00 mV).
 
    Seed 18 was the solver. The same deck converged with Sparse 1.3 and with KLU
    at a pivot threshold of 0.1, to the same OUT within 0.3 pV, and failed with
    KLU at its default threshold (next note). With 0.1, all 40 seeds converge
-   at typical (`signoff sim` of the pretrim bench on 40 samples).
+   at typical (`signoff sim` of the pretrim bench on 40 samples, schematic
+   with the extracted core, and the whole run of commit 702c95a).
 
    On the way we found that with the comparator disabled nothing sets its
-   set-reset latch. Across the 40 seeds the operating point put it in either
+   set-reset latch. Across the 40 seeds of the pretrim deck (schematic with
+   the extracted core) the operating point put it in either
    state, and on five seeds at the metastable point, with QP and QN near
    1.3 V. The sequencer reads CMP_OUT only while the comparator is enabled,
    so no decision depends on it, but the node is undefined. A small NMOS
@@ -319,7 +322,7 @@ Twenty Newton iterations a time point with KLU (fixed in the fixed-input benches
    or 0.3 Newton takes 2 iterations a point. With 0.01 it still takes about
    20, and with 1 the operating point fails on a singular matrix. The
    fixed-input benches now set 0.1. In standalone runs of the signoff deck
-   the step bench went from 374 to 66 s at typical and from 177 to 66 s at
+   (schematic cells with the extracted core) the step bench went from 374 to 66 s at typical and from 177 to 66 s at
    slow, and its settling figures moved by 0.001 ns at most. The supply
    bench is the exception. Its 1 ms ramp at fast crawled with 0.1 (stopped
    after 19 minutes in a whole run) and with 0.05, took 76 s at the default
