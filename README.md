@@ -46,7 +46,10 @@ it rises, so that the trim DACs' bias lines have settled before the first search
 ## Results
 
 Figures are from the whole `.ci/run` of commit 702c95a on a clean clone, on 25
-December, which took 41 minutes on eight cores. dhomax_core is drawn (3895 um2,
+December, which took 41 minutes on eight cores. A second whole run, of commit
+26f1307, which changed only the crossings report generator, the Makefile's
+crossings targets and documents, gave the same figures and verdicts in 38
+minutes. dhomax_core is drawn (3895 um2,
 doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
 other cells are schematics with estimated wire loads. So settling and both supply
 rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
