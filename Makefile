@@ -108,3 +108,8 @@ crossings-tie: all
 .PHONY: rules
 rules: layout
 	tclsh scripts/rules.tcl build/layout/dhomax_core.gds dhomax_core
+
+# the Verilog-A model, the sequencer's bench around it, and the sequencer's flow
+include model/model.mk
+include benches/sequencer/sequencer.mk
+include flow/flow.mk

@@ -1,0 +1,362 @@
+#!/usr/bin/env tclsh
+# Sequencer bench around the model: tclsh scripts/sequencer.tcl [RUN_FOLDER]
+#
+# Runs from the project's root. Prints "failures = N" and "cycles = N", and
+# exits non-zero when a run or a table cannot be read.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval sequencer {
+    variable output stdout
+    variable messages stderr
+
+    variable vdd 3.3
+    variable vddl 1.2
+    variable lsb 0.7e-3
+    variable stop 150e-6
+    variable step 50e-9
+
+    # BIAS_OK is taken away and RST_N pulsed while the second input is under
+    # search, which runs from about 43 to 58 us.
+    variable disturbance_start 50e-6
+    variable bias_off_time 5e-6
+    variable reset_low_time 2e-6
+
+    # A restart must drop CAL within this time of the disturbance: two clocks
+    # for the BIAS_OK synchroniser and one for the state register.
+    variable restart_delay 4e-6
+
+    variable columns {
+        v(clk) v(rst_n) v(bias_ok) v(cal) v(cal_done)
+        v(t1_5) v(t1_4) v(t1_3) v(t1_2) v(t1_1) v(t1_0) v(t2_5) v(t2_4) v(t2_3) v(t2_2) v(t2_1) v(t2_0)
+        v(t3_5) v(t3_4) v(t3_3) v(t3_2) v(t3_1) v(t3_0) v(t4_5) v(t4_4) v(t4_3) v(t4_2) v(t4_1) v(t4_0)
+    }
+}
+
+# ---- cases
+
+# Each input's offset is written as the trim that cancels it, in LSB, so an
+# offset of -2.3 LSB is the trim 2.3. With no comparator offset the sequencer
+# settles on the largest trim that leaves OUT at or below VREFL, so its code
+# steps at whole LSB of trim, and the half-LSB points fall between steps.
+# The comparator offset (LSB) must leave the nominal codes as they are.
+proc sequencer::cases {} {
+    return {
+        {name nominal         trims {3.3 -4.6 7.2 -0.75}     comparator 0    disturbance none}
+        {name half_below      trims {3.3 -3.7 16.3 -16.7}    comparator 0    disturbance none}
+        {name half_above      trims {3.7 -3.3 16.7 -16.3}    comparator 0    disturbance none}
+        {name step_below      trims {3.8 -3.2 15.8 -15.2}    comparator 0    disturbance none}
+        {name step_above      trims {4.2 -2.8 16.2 -14.8}    comparator 0    disturbance none}
+        {name comparator_high trims {3.3 -4.6 7.2 -0.75}     comparator 3.4  disturbance none}
+        {name comparator_low  trims {3.3 -4.6 7.2 -0.75}     comparator -3.4 disturbance none}
+        {name beyond_range    trims {40 -40 31.6 -32.6}      comparator 0    disturbance none}
+        {name bias_restart    trims {3.3 -4.6 7.2 -0.75}     comparator 0    disturbance bias}
+        {name reset_restart   trims {3.3 -4.6 7.2 -0.75}     comparator 0    disturbance reset}
+    }
+}
+
+# ---- expected codes
+
+# Code that calibration must leave on one input, offsets in volts. Each search
+# ends on the largest trim at which the comparator still finds OUT below VREFL
+# (-32 when there is none), straight and with its inputs exchanged; the code is
+# their mean rounded up, clipped to -31..31.
+proc sequencer::expected_code {offset comparator lsb} {
+    set straight -32
+    set exchanged -32
+    for {set trim -32} {$trim <= 31} {incr trim} {
+        set above [expr {$offset + $trim * $lsb}]
+        if {$above + $comparator <= 0} {
+            set straight $trim
+        }
+        if {$above - $comparator < 0} {
+            set exchanged $trim
+        }
+    }
+    set mean [expr {int(floor(($straight + $exchanged + 1) / 2.0))}]
+    return [expr {max(-31, min(31, $mean))}]
+}
+
+proc sequencer::expected_codes {case} {
+    variable lsb
+    set codes {}
+    foreach trim [dict get $case trims] {
+        lappend codes [expected_code [expr {-$trim * $lsb}] [expr {[dict get $case comparator] * $lsb}] $lsb]
+    }
+    return $codes
+}
+
+# ---- measurements
+
+# Trim codes on the pins at time t, sign and magnitude, input 1 first.
+proc sequencer::codes {table vddl t} {
+    set times [measure::column $table time]
+    set codes {}
+    foreach input {1 2 3 4} {
+        set magnitude 0
+        foreach bit {4 3 2 1 0} {
+            set level [measure::bit_at $times [measure::column $table v(t${input}_$bit)] $t $vddl]
+            set magnitude [expr {2 * $magnitude + $level}]
+        }
+        set sign [measure::bit_at $times [measure::column $table v(t${input}_5)] $t $vddl]
+        lappend codes [expr {$sign ? -$magnitude : $magnitude}]
+    }
+    return $codes
+}
+
+proc sequencer::edges {table column direction {from {}} {to {}}} {
+    variable vddl
+    set times [measure::column $table time]
+    if {$from eq {}} {
+        set from [lindex $times 0]
+    }
+    if {$to eq {}} {
+        set to [lindex $times end]
+    }
+    return [measure::crossings $times [measure::column $table $column] [expr {$vddl / 2}] $direction $from $to]
+}
+
+# Rising clock edges from the first RST_N release up to the first rise of
+# CAL_DONE after it.
+proc sequencer::cycles {table} {
+    set release [lindex [edges $table v(rst_n) rise] 0]
+    if {$release eq {}} {
+        error "RST_N is never released"
+    }
+    set done [lindex [edges $table v(cal_done) rise $release] 0]
+    if {$done eq {}} {
+        error "CAL_DONE never rises"
+    }
+    return [llength [edges $table v(clk) rise $release $done]]
+}
+
+# Failed checks of one case, as a list of messages.
+proc sequencer::check {case table} {
+    variable vddl
+    variable restart_delay
+    set failures {}
+    set times [measure::column $table time]
+    set end [lindex $times end]
+
+    # calibration runs once, or twice around a disturbance
+    set cal_rises [edges $table v(cal) rise]
+    set done_rises [edges $table v(cal_done) rise]
+    set disturbance [dict get $case disturbance]
+    set runs [expr {$disturbance eq "none" ? 1 : 2}]
+    if {[llength $cal_rises] != $runs} {
+        lappend failures "CAL rises [llength $cal_rises] times, not $runs"
+    }
+    if {[llength $done_rises] != 1} {
+        lappend failures "CAL_DONE rises [llength $done_rises] times, not once"
+    } elseif {[llength $cal_rises] > 0 && [lindex $done_rises 0] < [lindex $cal_rises end]} {
+        lappend failures "CAL_DONE rises before the last calibration starts"
+    }
+    if {[measure::bit_at $times [measure::column $table v(cal_done)] $end $vddl] != 1} {
+        lappend failures "CAL_DONE is low at the end"
+    }
+    if {[measure::bit_at $times [measure::column $table v(cal)] $end $vddl] != 0} {
+        lappend failures "CAL is high at the end"
+    }
+
+    if {$disturbance ne "none"} {
+        set column [dict get {bias v(bias_ok) reset v(rst_n)} $disturbance]
+        set start [lindex $cal_rises 0]
+        set fall {}
+        if {$start ne {}} {
+            set fall [lindex [edges $table $column fall $start] 0]
+        }
+        if {$fall eq {}} {
+            lappend failures "$column does not fall during calibration"
+        } else {
+            if {[measure::bit_at $times [measure::column $table v(cal_done)] $fall $vddl] != 0} {
+                lappend failures "$column falls after calibration ended"
+            }
+            set cal_fall [lindex [edges $table v(cal) fall $fall] 0]
+            if {$cal_fall eq {} || $cal_fall > $fall + $restart_delay} {
+                lappend failures "CAL stays high after $column falls"
+            }
+            set back [lindex [edges $table $column rise $fall] 0]
+            set restart {}
+            if {$back ne {}} {
+                set restart [lindex [edges $table v(cal) rise $back] 0]
+            }
+            if {$restart eq {}} {
+                lappend failures "no restart after $column returns"
+            } elseif {[lindex [edges $table v(cal_done) rise $restart] 0] eq {}} {
+                lappend failures "CAL_DONE does not follow the restart"
+            }
+        }
+    }
+
+    # final codes
+    set expected [expected_codes $case]
+    set found [codes $table $vddl $end]
+    foreach input {1 2 3 4} want $expected got $found {
+        if {$got != $want} {
+            lappend failures "input $input code $got, expected $want"
+        }
+    }
+    return $failures
+}
+
+# ---- runs
+
+proc sequencer::deck {case folder root model} {
+    variable vdd
+    variable vddl
+    variable lsb
+    variable stop
+    variable step
+    variable disturbance_start
+    variable bias_off_time
+    variable reset_low_time
+    variable columns
+
+    set name [dict get $case name]
+    set never [expr {2 * $stop}]
+    set bias_off $never
+    set pulse $never
+    switch -- [dict get $case disturbance] {
+        none {}
+        bias {set bias_off $disturbance_start}
+        reset {set pulse $disturbance_start}
+        default {error "case $name: unknown disturbance [dict get $case disturbance]"}
+    }
+    set trims [dict get $case trims]
+    if {[llength $trims] != 4} {
+        error "case $name: [llength $trims] trims, not 4"
+    }
+
+    set lines [list "* dhomax sequencer bench, case $name" ""]
+    lappend lines ".param vdd = $vdd vddl = $vddl"
+    lappend lines ".param t_vdd = 20u t_vddl = 5u t_reset = 8u"
+    lappend lines [format ".param t_bias_off = %g t_bias_on = %g" $bias_off [expr {$bias_off + $bias_off_time}]]
+    lappend lines [format ".param t_pulse = %g t_pulse_end = %g" $pulse [expr {$pulse + $reset_low_time}]]
+    set offsets {}
+    foreach k {1 2 3 4} trim $trims {
+        lappend offsets [format "offset%d = %.6g" $k [expr {-$trim * $lsb}]]
+    }
+    lappend lines ".param [join $offsets { }]"
+    lappend lines [format ".param cmp_offset = %.6g lsb = %g" [expr {[dict get $case comparator] * $lsb}] $lsb]
+    lappend lines ".temp 27" ""
+    lappend lines ".include sequencer.spice"
+    lappend lines ".include [file join $root benches sequencer harness.spice]" ""
+    lappend lines ".control" "pre_osdi $model" "set num_threads=1"
+    lappend lines "* the sequencer's bridges need no tighter steps than the default trtol" "set xtrtol=7"
+    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend lines "save [join $columns { }]"
+    lappend lines [format "tran %g %g" $step $stop]
+    lappend lines "wrdata $name.dat [join $columns { }]"
+    lappend lines ".endc" ".end"
+
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+# The d_cosim subcircuit with the project's root in place of $ROOT, as the
+# sign-off decks get it.
+proc sequencer::cosim_subcircuit {folder root} {
+    set source [file join $root benches include sequencer.spice]
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    if {[string first {$ROOT} $text] < 0} {
+        error "$source has no \$ROOT to fill in"
+    }
+    set channel [open [file join $folder sequencer.spice] w]
+    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    close $channel
+}
+
+proc sequencer::simulate {case folder root model} {
+    variable stop
+    set name [dict get $case name]
+    set deck [deck $case $folder $root $model]
+    set log [file join $folder $name.log]
+    file delete -force [file join $folder $name.dat]
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    cd $here
+    if {$code} {
+        error "case $name: ngspice failed ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown} $line]} {
+            error "case $name: $line (see $log)"
+        }
+    }
+    set table [measure::read_table [file join $folder $name.dat]]
+    set times [measure::column $table time]
+    if {abs([lindex $times end] - $stop) > 1e-9} {
+        error "case $name: the run stops at [lindex $times end] s, not $stop s"
+    }
+    return $table
+}
+
+proc sequencer::figure {name value} {
+    variable output
+    puts $output "$name = $value"
+}
+
+proc sequencer::run {folder root} {
+    variable messages
+    variable vddl
+    set model [file join $root build model dhomax.osdi]
+    set vvp [file join $root build cosim dhomax_seq_cosim.vvp]
+    foreach needed [list $model $vvp] {
+        if {![file readable $needed]} {
+            error "no $needed: build it first"
+        }
+    }
+    file mkdir $folder
+    cosim_subcircuit $folder $root
+
+    set failures 0
+    set cycles {}
+    foreach case [cases] {
+        set name [dict get $case name]
+        set table [simulate $case $folder $root $model]
+        set found [check $case $table]
+        set end [lindex [measure::column $table time] end]
+        puts $messages "$name: codes [codes $table $vddl $end], expected [expected_codes $case],\
+            [expr {[llength $found] ? "FAILED" : "passed"}]"
+        foreach failure $found {
+            puts $messages "  $failure"
+        }
+        incr failures [llength $found]
+        if {$name eq "nominal" && [catch {cycles $table} cycles]} {
+            puts $messages "  $cycles"
+            incr failures
+            set cycles {}
+        }
+    }
+    figure failures $failures
+    if {$cycles eq {}} {
+        error "no cycle count from the nominal case"
+    }
+    figure cycles $cycles
+}
+
+# ---- main
+
+if {[info script] eq $::argv0} {
+    set folder [lindex $argv 0]
+    if {$folder eq {} && [info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {$folder eq {}} {
+        puts stderr "usage: sequencer.tcl RUN_FOLDER"
+        exit 2
+    }
+    if {[catch {sequencer::run [file normalize $folder] [pwd]} message]} {
+        puts stderr "sequencer.tcl: $message"
+        exit 1
+    }
+}

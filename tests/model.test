@@ -1,0 +1,306 @@
+# Tests of the model bench's measurements, on tables with known answers.
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dhomax-model-tests-[pid]]
+file mkdir $scratch
+
+# DC sweep of a code with OUT = 0.9 + code * step, in the given order of codes
+proc code_sweep {step order} {
+    set codes {}
+    for {set code -31} {$code <= 31} {incr code} {
+        lappend codes $code
+    }
+    if {$order eq "down"} {
+        set codes [lreverse $codes]
+    }
+    set outs {}
+    foreach code $codes {
+        lappend outs [expr {0.9 + $code * $step}]
+    }
+    return [dict create v-sweep $codes v(out) $outs]
+}
+
+# AC table of a one-pole follower with its corner at pole Hz, 20 points a decade
+proc one_pole {pole} {
+    set table [dict create frequency {} v(out) {} v(out).imag {} v(in1) {} v(in1).imag {}]
+    for {set i 0} {$i <= 120} {incr i} {
+        set f [expr {1e3 * pow(10.0, $i / 20.0)}]
+        set x [expr {$f / $pole}]
+        dict lappend table frequency $f
+        dict lappend table v(out) [expr {0.5 / (1.0 + $x * $x)}]
+        dict lappend table v(out).imag [expr {-0.5 * $x / (1.0 + $x * $x)}]
+        dict lappend table v(in1) 0.5
+        dict lappend table v(in1).imag 0.0
+    }
+    return $table
+}
+
+# supply ripple at OUT: flat at dc_db below the ripple, then a zero at zero Hz
+proc ripple {dc_db zero sign} {
+    set a [expr {$sign * pow(10.0, -$dc_db / 20.0)}]
+    set table [dict create frequency {} v(out) {} v(out).imag {}]
+    for {set i 0} {$i <= 60} {incr i} {
+        set f [expr {10.0 * pow(10.0, $i / 10.0)}]
+        dict lappend table frequency $f
+        dict lappend table v(out) $a
+        dict lappend table v(out).imag [expr {$a * $f / $zero}]
+    }
+    return $table
+}
+
+# ---- offset
+
+test offset-1 {offset at finite loop gain} -body {
+    # gain 1e4: OUT = 0.9999 * (0.9 + 2 mV)
+    set out [expr {1e4 / (1.0 + 1e4) * 0.902}]
+    format %.6f [expr {[model::offset $out 0.9 1e4] * 1e3}]
+} -result 2.000000
+
+test offset-2 {a negative offset keeps its sign} -body {
+    set out [expr {1e4 / (1.0 + 1e4) * (1.5 - 3e-3)}]
+    format %.6f [expr {[model::offset $out 1.5 1e4] * 1e3}]
+} -result -3.000000
+
+test offset-3 {a garbled output fails} -body {
+    model::offset nan 0.9 1e4
+} -returnCodes error -match glob -result {offset of 'nan'*}
+
+test offset-4 {a loop gain of zero fails} -body {
+    model::offset 0.9 0.9 0
+} -returnCodes error -match glob -result {*not positive}
+
+# ---- trim step
+
+test lsb-1 {step of a rising code sweep, codes ascending} -body {
+    near [model::lsb [code_sweep 0.66e-3 up] 1e12] 0.66e-3 1e-9
+} -result 1
+
+test lsb-2 {same step with the codes descending} -body {
+    near [model::lsb [code_sweep 0.66e-3 down] 1e12] 0.66e-3 1e-9
+} -result 1
+
+test lsb-3 {a step twice as large reads twice as large} -body {
+    near [model::lsb [code_sweep 1.32e-3 up] 1e12] 1.32e-3 1e-9
+} -result 1
+
+test lsb-4 {a code that lowers OUT is refused} -body {
+    model::lsb [code_sweep -0.66e-3 up] 1e4
+} -returnCodes error -match glob -result {*a positive code must raise OUT}
+
+test lsb-5 {a sweep without code 31 fails} -body {
+    set table [code_sweep 0.66e-3 up]
+    dict set table v-sweep [lrange [dict get $table v-sweep] 0 end-1]
+    dict set table v(out) [lrange [dict get $table v(out)] 0 end-1]
+    model::lsb $table 1e4
+} -returnCodes error -result {no point at 31 in the sweep}
+
+# ---- bandwidth
+
+test corner-1 {corner of a 2 MHz pole} -body {
+    near [model::corner_frequency [one_pole 2e6] v(out) v(in1)] 2e6 2e4
+} -result 1
+
+test corner-2 {corner of a 5 MHz pole, not that of 2 MHz} -body {
+    near [model::corner_frequency [one_pole 5e6] v(out) v(in1)] 5e6 5e4
+} -result 1
+
+test corner-3 {a response that never falls fails} -body {
+    set table [one_pole 1e12]
+    model::corner_frequency $table v(out) v(in1)
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+test corner-4 {a missing column fails} -body {
+    model::corner_frequency [one_pole 2e6] v(out) v(in2)
+} -returnCodes error -match glob -result {no column v(in2)*}
+
+# ---- supply rejection
+
+test rejection-1 {rejection at DC and at 1 MHz, with the coupling's sign} -body {
+    # zero at 10 kHz: 100 times the DC coupling at 1 MHz, so 40 dB less rejection
+    lassign [model::rejection [ripple 100.0 1e4 -1]] dc high sign
+    list [near $dc 100.0 0.01] [near $high 60.0 0.01] $sign
+} -result {1 1 -1}
+
+test rejection-2 {a positive coupling keeps its sign} -body {
+    lindex [model::rejection [ripple 80.0 1e5 1]] 2
+} -result 1
+
+test rejection-3 {a table without the imaginary part fails} -body {
+    set table [ripple 100.0 1e4 1]
+    dict unset table v(out).imag
+    model::rejection $table
+} -returnCodes error -match glob -result {no column v(out).imag*}
+
+# ---- match
+
+test match-1 {largest difference, worst point last} -body {
+    format %.3f [expr {[model::largest_difference {0.9 1.1 1.3} {0.9001 1.1002 1.3007}] * 1e3}]
+} -result 0.700
+
+test match-2 {largest difference, worst point first and of the other sign} -body {
+    format %.3f [expr {[model::largest_difference {0.9 1.1 1.3} {0.8993 1.1002 1.3001}] * 1e3}]
+} -result 0.700
+
+test match-3 {lists of unequal length fail} -body {
+    model::largest_difference {0.9 1.1} {0.9}
+} -returnCodes error -result {2 values against 1}
+
+test match-4 {a garbled value fails} -body {
+    model::largest_difference {0.9 1.1} {0.9 x}
+} -returnCodes error -match glob -result {*not a pair of numbers}
+
+test match-5 {a nan from a failed point fails} -body {
+    model::largest_difference {0.9 1.1} {0.9 nan}
+} -returnCodes error -match glob -result {*not a pair of numbers}
+
+test match-6 {no values at all fail} -body {
+    model::largest_difference {} {}
+} -returnCodes error -result {0 values against 0}
+
+# ---- tables on disk
+
+test table-1 {a table with the wrong number of points fails} -body {
+    set channel [open [file join $scratch short.dat] w]
+    puts $channel " v-sweep  v(out)\n 0.3  0.3001\n 0.5  0.5001"
+    close $channel
+    model::table $scratch short 7
+} -returnCodes error -result {short.dat holds 2 points, not 7}
+
+test table-2 {a missing table fails} -body {
+    model::table $scratch absent 7
+} -returnCodes error -match glob -result {no table *absent.dat}
+
+test compare-1 {two run folders compared point by point} -body {
+    foreach side {a b} shift {0 0.4e-3} {
+        file mkdir [file join $scratch $side]
+        set channel [open [file join $scratch $side sweep.dat] w]
+        puts $channel " v-sweep  v(out)"
+        foreach level {0.3 0.9 1.5} {
+            puts $channel " $level  [expr {$level + ($level == 0.9 ? $shift : 0)}]"
+        }
+        close $channel
+    }
+    format %.3f [expr {[model::compare [file join $scratch a] [file join $scratch b] sweep] * 1e3}]
+} -result 0.400
+
+# ---- the model itself, compiled here and run at single operating points
+
+# OUT, CMP_OUT and BIAS_OK of the model at one operating point; pins sets
+# IN1..IN4, and controls sets other sources by name
+proc operate {parameters pins controls} {
+    set sources [dict create vdd 3.3 vddl 1.2 vrefl 0.9 vrefh 1.5 cal 0 calsel0 0 calsel1 0 calsel2 0 calsel3 0 \
+        cmp_en 0 cmp_swap 0 t1_5 0 t1_4 0 t1_3 0 t1_2 0 t1_1 0 t1_0 0]
+    foreach {name value} $controls {
+        dict set sources $name $value
+    }
+    set deck [file join $::scratch operate.sp]
+    set channel [open $deck w]
+    puts $channel "* model operating point"
+    dict for {name value} $sources {
+        puts $channel "v$name $name 0 $value"
+    }
+    foreach k {1 2 3 4} value $pins {
+        puts $channel "vin$k in$k 0 $value"
+    }
+    puts $channel "ibias vdd ibias 10u\ncload out 0 2p\nvzero zero 0 0"
+    puts $channel "ndut vdd 0 vddl in1 in2 in3 in4 out ibias vrefl vrefh t1_5 t1_4 t1_3 t1_2 t1_1 t1_0"
+    puts $channel "+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero"
+    puts $channel "+ cal calsel3 calsel2 calsel1 calsel0 cmp_en cmp_swap zero cmp_out bias_ok dhomax_parameters"
+    puts $channel ".model dhomax_parameters dhomax_model $parameters"
+    puts $channel ".control\npre_osdi $::osdi\nset num_threads=1\nset wr_vecnames\noption numdgt=12\nop"
+    puts $channel "wrdata [file join $::scratch operate.dat] v(out) v(cmp_out) v(bias_ok)\n.endc\n.end"
+    close $channel
+    exec ngspice -b $deck >& [file join $::scratch operate.log]
+    set table [measure::read_table [file join $::scratch operate.dat]]
+    set values {}
+    foreach name {v(out) v(cmp_out) v(bias_ok)} {
+        lappend values [lindex [measure::column $table $name] 0]
+    }
+    return $values
+}
+
+set osdi [file join $scratch dhomax.osdi]
+exec openvaf [file join $root model dhomax.va] -o $osdi >& [file join $scratch openvaf.log]
+set exact "gain=1e12 lsb=0.5m"
+
+test model-1 {lowest input plus its offset} -body {
+    lassign [operate "$exact offset2=2m" {1.5 0.9 1.2 1.4} {}] out
+    format %.4f [expr {($out - 0.9) * 1e3}]
+} -result 2.0000
+
+test model-2 {a positive code raises OUT by code times lsb} -body {
+    lassign [operate $exact {0.9 1.5 1.5 1.5} {t1_1 1.2 t1_0 1.2}] out
+    format %.4f [expr {($out - 0.9) * 1e3}]
+} -result 1.5000
+
+test model-3 {the sign bit makes the same code lower OUT} -body {
+    lassign [operate $exact {0.9 1.5 1.5 1.5} {t1_5 1.2 t1_1 1.2 t1_0 1.2}] out
+    format %.4f [expr {($out - 0.9) * 1e3}]
+} -result -1.5000
+
+test model-4 {finite loop gain} -body {
+    lassign [operate "gain=1e3 lsb=0.5m" {0.9 1.5 1.5 1.5} {}] out
+    format %.4f [expr {($out - 0.9) * 1e3}]
+} -result -0.8991
+
+test model-5 {tie of two and of four} -body {
+    lassign [operate "$exact tie2=-0.2m tie4=-0.5m" {0.9 1.5 1.5 1.5} {}] single
+    set shifts {}
+    foreach pins {{0.9 0.9 1.5 1.5} {0.9 0.9 0.9 0.9}} {
+        lassign [operate "$exact tie2=-0.2m tie4=-0.5m" $pins {}] out
+        lappend shifts [format %.4f [expr {($out - $single) * 1e3}]]
+    }
+    set shifts
+} -result {-0.2000 -0.5000}
+
+test model-6 {calibration: the selected input sees VREFL, the others VREFH} -body {
+    lassign [operate $exact {0.3 0.4 0.5 0.6} {cal 1.2 calsel2 1.2 vrefl 0.95}] out
+    format %.4f $out
+} -result 0.9500
+
+test model-7 {swing limits} -body {
+    set outs {}
+    foreach pins {{0 3.3 3.3 3.3} {3.3 3.3 3.3 3.3}} {
+        lassign [operate "$exact out_low=0.12 headroom=0.7" $pins {}] out
+        lappend outs [format %.3f $out]
+    }
+    set outs
+} -result {0.120 2.600}
+
+test model-8 {comparator: high for OUT above VREFL, inverted by CMP_SWAP, low when disabled} -body {
+    set decisions {}
+    foreach pins {{0.902 1.5 1.5 1.5} {0.898 1.5 1.5 1.5}} {
+        foreach controls {{cmp_en 1.2} {cmp_en 1.2 cmp_swap 1.2} {}} {
+            lassign [operate $exact $pins $controls] out decision
+            lappend decisions [expr {round($decision / 1.2)}]
+        }
+    }
+    set decisions
+} -result {1 0 0 0 1 0}
+
+test model-9 {comparator offset moves its threshold} -body {
+    lassign [operate "$exact cmp_offset=-3m" {0.902 1.5 1.5 1.5} {cmp_en 1.2}] out decision
+    expr {round($decision / 1.2)}
+} -result 0
+
+test model-10 {BIAS_OK needs both the supply and the bias current} -body {
+    set levels {}
+    foreach vdd {3.3 2.5} {
+        lassign [operate "$exact vdd_threshold=2.7" {0.9 1.5 1.5 1.5} [list vdd $vdd]] out decision ok
+        lappend levels [expr {round($ok / 1.2)}]
+    }
+    lassign [operate "$exact ibias_threshold=20u" {0.9 1.5 1.5 1.5} {}] out decision ok
+    lappend levels [expr {round($ok / 1.2)}]
+} -result {1 0 0}
+
+file delete -force $scratch
+cleanupTests

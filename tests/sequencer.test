@@ -1,0 +1,257 @@
+# Tests of the sequencer bench's expected codes and measurements, on synthetic waveforms.
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts sequencer.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dhomax-sequencer-[pid]]
+file mkdir $scratch
+
+# ---- synthetic runs
+
+proc within {t intervals} {
+    foreach interval $intervals {
+        lassign $interval from to
+        if {$t >= $from && $t < $to} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Waveforms on a 0.1 us grid, 1.2 V logic: a 1 MHz clock rising at whole
+# microseconds, and the other signals high over the given intervals. The trim
+# pins hold the codes from the end of calibration (or zero before).
+proc waveform {args} {
+    set options [dict merge {
+        reset {{8.2e-6 1}} bias {{17e-6 1}} cal {{26.3e-6 84.3e-6}} done {{84.7e-6 1}}
+        codes {3 -5 7 -1} end 150e-6 level {}
+    } $args]
+    set vddl 1.2
+    set names {time v(clk) v(rst_n) v(bias_ok) v(cal) v(cal_done)}
+    foreach input {1 2 3 4} {
+        foreach bit {5 4 3 2 1 0} {
+            lappend names v(t${input}_$bit)
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set count [expr {int(round([dict get $options end] / 0.1e-6))}]
+    set codes_from [lindex [dict get $options done] 0 0]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        set phase [expr {fmod($i, 10)}]
+        dict lappend table time $t
+        dict lappend table v(clk) [expr {$t >= 1e-6 && $phase < 5 ? $vddl : 0.0}]
+        foreach {name key} {v(rst_n) reset v(bias_ok) bias v(cal) cal v(cal_done) done} {
+            dict lappend table $name [expr {[within $t [dict get $options $key]] ? $vddl : 0.0}]
+        }
+        foreach input {1 2 3 4} code [dict get $options codes] {
+            if {$codes_from eq {} || $t < $codes_from} {
+                set code 0
+            }
+            set magnitude [expr {abs($code)}]
+            dict lappend table v(t${input}_5) [expr {$code < 0 ? $vddl : 0.0}]
+            foreach bit {4 3 2 1 0} {
+                dict lappend table v(t${input}_$bit) [expr {($magnitude >> $bit) & 1 ? $vddl : 0.0}]
+            }
+        }
+    }
+    # one pin left between the logic levels at the end
+    if {[dict get $options level] ne {}} {
+        set values [dict get $table v(t2_3)]
+        lset values end [dict get $options level]
+        dict set table v(t2_3) $values
+    }
+    return $table
+}
+
+proc named_case {name args} {
+    foreach candidate [sequencer::cases] {
+        if {[dict get $candidate name] eq $name} {
+            return [dict merge $candidate $args]
+        }
+    }
+    error "no case $name"
+}
+
+# ---- expected codes
+
+test expected-1 {code of an offset is the largest trim leaving OUT below VREFL} -body {
+    set codes {}
+    foreach trim {3.3 -4.6 3.8 4.2 -2.8 -3.2 15.8 16.2} {
+        lappend codes [sequencer::expected_code [expr {-$trim * 0.7e-3}] 0 0.7e-3]
+    }
+    set codes
+} -result {3 -5 3 4 -3 -4 15 16}
+
+test expected-2 {offsets beyond the range clip to 31 and -31, never wrap} -body {
+    set codes {}
+    foreach trim {40 -40 31.6 -32.6} {
+        lappend codes [sequencer::expected_code [expr {-$trim * 0.7e-3}] 0 0.7e-3]
+    }
+    set codes
+} -result {31 -31 31 -31}
+
+test expected-3 {a comparator offset of either sign cancels in the mean} -body {
+    set codes {}
+    foreach comparator {0 3.4 -3.4} {
+        lappend codes [sequencer::expected_code [expr {-3.3 * 0.7e-3}] [expr {$comparator * 0.7e-3}] 0.7e-3]
+    }
+    set codes
+} -result {3 3 3}
+
+# At trim 3.8 with a 0.3 LSB comparator offset the straight search ends on 3
+# and the exchanged one on 4, and the mean rounds up.
+test expected-4 {the mean of unequal searches rounds up} -body {
+    sequencer::expected_code [expr {-3.8 * 0.7e-3}] [expr {0.3 * 0.7e-3}] 0.7e-3
+} -result 4
+
+test expected-5 {the comparator and restart cases expect the nominal codes} -body {
+    set nominal [sequencer::expected_codes [named_case nominal]]
+    set same {}
+    foreach name {comparator_high comparator_low bias_restart reset_restart} {
+        lappend same [expr {[sequencer::expected_codes [named_case $name]] eq $nominal}]
+    }
+    list $nominal $same
+} -result {{3 -5 7 -1} {1 1 1 1}}
+
+test expected-6 {the half-LSB cases straddle no step, the step cases straddle one} -body {
+    list [sequencer::expected_codes [named_case half_below]] [sequencer::expected_codes [named_case half_above]] \
+        [sequencer::expected_codes [named_case step_below]] [sequencer::expected_codes [named_case step_above]]
+} -result {{3 -4 16 -17} {3 -4 16 -17} {3 -4 15 -16} {4 -3 16 -15}}
+
+# ---- codes and cycles
+
+test codes-1 {codes read from sign and magnitude pins} -body {
+    set table [waveform codes {3 -5 0 -31}]
+    sequencer::codes $table 1.2 150e-6
+} -result {3 -5 0 -31}
+
+test codes-2 {codes before calibration ends are zero} -body {
+    sequencer::codes [waveform] 1.2 50e-6
+} -result {0 0 0 0}
+
+test codes-3 {a pin between the logic levels fails} -body {
+    sequencer::codes [waveform level 0.6] 1.2 150e-6
+} -returnCodes error -match glob -result {logic level * is neither 0 nor 1 *}
+
+test codes-4 {a missing pin fails} -body {
+    set table [waveform]
+    dict unset table v(t3_5)
+    sequencer::codes $table 1.2 150e-6
+} -returnCodes error -match glob -result {no column v(t3_5)*}
+
+# Rising clock edges at 9 to 84 us lie between the release at 8.2 us and
+# CAL_DONE at 84.7 us; counting falling edges would give 77.
+test cycles-1 {rising clock edges from RST_N release to CAL_DONE} -body {
+    sequencer::cycles [waveform]
+} -result 76
+
+test cycles-2 {counted from the first release, not from a later reset pulse} -body {
+    sequencer::cycles [waveform reset {{8.2e-6 50e-6} {52.2e-6 1}} done {{112.7e-6 1}}]
+} -result 104
+
+test cycles-3 {CAL_DONE that never rises fails} -body {
+    sequencer::cycles [waveform done {}]
+} -returnCodes error -result {CAL_DONE never rises}
+
+test cycles-4 {RST_N that is never released fails} -body {
+    sequencer::cycles [waveform reset {}]
+} -returnCodes error -result {RST_N is never released}
+
+# ---- checks of one case
+
+test check-1 {a clean nominal run passes} -body {
+    sequencer::check [named_case nominal] [waveform]
+} -result {}
+
+test check-2 {a wrong code and a swapped sign are caught} -body {
+    sequencer::check [named_case nominal] [waveform codes {3 5 7 -2}]
+} -result {{input 2 code 5, expected -5} {input 4 code -2, expected -1}}
+
+test check-3 {no CAL_DONE is caught} -body {
+    sequencer::check [named_case nominal] [waveform done {}]
+} -match glob -result {{CAL_DONE rises 0 times, not once} {CAL_DONE is low at the end}*}
+
+test check-4 {a second calibration in a nominal run is caught} -body {
+    sequencer::check [named_case nominal] [waveform cal {{26.3e-6 40e-6} {45e-6 84.3e-6}}]
+} -result {{CAL rises 2 times, not 1}}
+
+test check-5 {a restart after BIAS_OK falls passes} -body {
+    sequencer::check [named_case bias_restart] \
+        [waveform bias {{17e-6 50e-6} {55.1e-6 1}} cal {{26.3e-6 52.3e-6} {67.3e-6 125.3e-6}} done {{125.7e-6 1}}]
+} -result {}
+
+test check-6 {calibration that carries on through a BIAS_OK fall is caught} -body {
+    sequencer::check [named_case bias_restart] [waveform bias {{17e-6 50e-6} {55.1e-6 1}}]
+} -result {{CAL rises 1 times, not 2} {CAL stays high after v(bias_ok) falls} {no restart after v(bias_ok) returns}}
+
+test check-7 {a restart after an RST_N pulse passes} -body {
+    sequencer::check [named_case reset_restart] \
+        [waveform reset {{8.2e-6 50e-6} {52.1e-6 1}} cal {{26.3e-6 50.2e-6} {64.3e-6 122.3e-6}} done {{122.7e-6 1}}]
+} -result {}
+
+test check-8 {a disturbance that misses the calibration is caught} -body {
+    sequencer::check [named_case reset_restart] [waveform reset {{8.2e-6 100e-6} {102.1e-6 1}}]
+} -result {{CAL rises 1 times, not 2} {v(rst_n) falls after calibration ended} {CAL stays high after v(rst_n) falls} {no restart after v(rst_n) returns}}
+
+test check-9 {CAL_DONE before the restart is caught} -body {
+    sequencer::check [named_case reset_restart] \
+        [waveform reset {{8.2e-6 50e-6} {52.1e-6 1}} cal {{26.3e-6 50.2e-6} {64.3e-6 122.3e-6}} done {{40.7e-6 1}}]
+} -match glob -result {{CAL_DONE rises before the last calibration starts}*}
+
+# ---- decks
+
+test deck-1 {offsets are the negated trims in volts, with the case's disturbance} -body {
+    set folder [file join $scratch deck1]
+    file mkdir $folder
+    set path [sequencer::deck [named_case bias_restart] $folder /project /project/model.osdi]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [regexp {offset1 = -0\.00231 offset2 = 0\.00322 offset3 = -0\.00504 offset4 = 0\.000525} $text] \
+        [regexp {t_bias_off = 5e-05 t_bias_on = 5.5e-05} $text] [regexp {t_pulse = 0.0003 } $text] \
+        [regexp {cmp_offset = 0 lsb = 0.0007} $text] [regexp {pre_osdi /project/model.osdi} $text]
+} -result {1 1 1 1 1}
+
+test deck-2 {a case without four trims fails} -body {
+    sequencer::deck [named_case nominal trims {1 2 3}] $scratch /project /project/model.osdi
+} -returnCodes error -result {case nominal: 3 trims, not 4}
+
+test deck-3 {an unknown disturbance fails} -body {
+    sequencer::deck [named_case nominal disturbance supply] $scratch /project /project/model.osdi
+} -returnCodes error -result {case nominal: unknown disturbance supply}
+
+test subcircuit-1 {the cosimulation path gets the project's root} -body {
+    set project [file join $scratch project]
+    file mkdir [file join $project benches include] [file join $scratch sub1]
+    set channel [open [file join $project benches include sequencer.spice] w]
+    puts $channel {.model sequencer d_cosim sim_args=["$ROOT/build/cosim/x.vvp"]}
+    close $channel
+    sequencer::cosim_subcircuit [file join $scratch sub1] $project
+    set channel [open [file join $scratch sub1 sequencer.spice] r]
+    set text [string trim [read $channel]]
+    close $channel
+    expr {$text eq ".model sequencer d_cosim sim_args=\[\"$project/build/cosim/x.vvp\"\]"}
+} -result 1
+
+test subcircuit-2 {a subcircuit without the root placeholder fails} -body {
+    set project [file join $scratch project2]
+    file mkdir [file join $project benches include]
+    set channel [open [file join $project benches include sequencer.spice] w]
+    puts $channel {.model sequencer d_cosim sim_args=["build/cosim/x.vvp"]}
+    close $channel
+    sequencer::cosim_subcircuit $scratch $project
+} -returnCodes error -match glob -result {*has no $ROOT to fill in}
+
+test run-1 {a missing model fails before any run} -body {
+    sequencer::run [file join $scratch run1] [file join $scratch empty]
+} -returnCodes error -match glob -result {no */build/model/dhomax.osdi: build it first}
+
+file delete -force $scratch
+cleanupTests
