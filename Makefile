@@ -113,3 +113,8 @@ rules: layout
 include model/model.mk
 include benches/sequencer/sequencer.mk
 include flow/flow.mk
+
+# records outside CI for the datasheet, and its plots
+include benches/handover/handover.mk
+include benches/noise/noise.mk
+include doc/plots/plots.mk

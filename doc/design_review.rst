@@ -4,8 +4,9 @@ Design review
 This table keeps the findings of the dhomax design review, in which the dhomax
 architecture was read against the dhomax specification and concrete cases were
 worked by hand, cases 11 to 13 of a second reading of the architecture,
-cases 14 to 18 of a review of the first whole sign-off run, and case 19 of
-the bench times that followed it. Each
+cases 14 to 18 of a review of the first whole sign-off run, case 19 of
+the bench times that followed it, and cases 20 onward of the model, the
+sequencer's bench and the datasheet records. Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -195,3 +196,35 @@ row says that it is not made yet.
        supply ramp (Design failures, Benches).
      - step bench and the pretrim bench on its 40 seeds in the whole run
        named in the README; Bench times
+   * - 20
+     - The sequencer bench around the model, with no comparator offset, ends
+       both searches on the same code, the largest that leaves OUT at or
+       below VREFL. The +1 of (t1 + t2 + 1) >> 1 then has no effect, and OUT
+       is left 0 to 1 LSB below VREFL, about -0.3 mV on average.
+     - minor
+     - None yet. The residual is inside the error budget's 1 LSB and the
+       static error rows are met. A centred result needs a decision finer than
+       one LSB, and the item stays in the pending list (calibration_rounding).
+     - sequencer bench, cases at half-LSB boundaries of each input
+   * - 21
+     - The model's output limits bend over about 10 mV, the transistors' over
+       about 0.1 V, so within 0.1 V of either limit the model is up to 7.1 mV
+       from the transistors.
+     - minor
+     - None in the model. The input range (0.3 to 1.5 V) lies far inside the
+       limits, where the model stays within 1 mV, and Model records and the
+       datasheet give the range in which it holds.
+     - full-swing transfer record (make model-transfer), Model records
+   * - 22
+     - The first planted circuit fault of the model work, the trim resistor
+       drawn a tenth of its length, was caught only by the trim bench, which
+       takes about 12 minutes a corner, so the fault run took 1502 s of a
+       55-minute CI.
+     - minor
+     - The circuit fault now draws trim bit 2's source as one unit in place of
+       four. The model's trim step, taken from the code ends, falls from
+       0.660 to 0.628 mV at typical, and since the trim is no longer linear in
+       its code, model_match fails with 2.73 mV against 0.33 mV, on the model
+       bench, which takes about 3 minutes a corner.
+     - the model bench at typical on a patched copy (signoff sim), and the
+       faults item of the whole run named in the README

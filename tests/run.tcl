@@ -5,10 +5,11 @@ package require tcltest
 namespace import tcltest::*
 
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {pass error}
-set failed 0
+# test bodies run at global level, so the count needs a name that no test uses
+set ::tests_failed_in_all_files 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::failed [expr {$::failed + $numTests(Failed)}]
+    set ::tests_failed_in_all_files [expr {$::tests_failed_in_all_files + $numTests(Failed)}]
 }
 runAllTests
-exit [expr {$failed > 0}]
+exit [expr {$::tests_failed_in_all_files > 0}]

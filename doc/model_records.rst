@@ -7,8 +7,11 @@ same corner, with the extracted core and the other cells' schematics. The
 model bench (``tclsh scripts/model.tcl``) holds it to the transistors over the
 static error sweep, at fixed trim codes of 4, -6, 7 and -3. Both records below
 come from the same parameter runs, and are made outside CI by
-``make model-transfer`` and ``make model-drift`` on the work tree of commit
-702c95a.
+``make model-transfer`` and ``make model-drift``. They were made on the work
+tree of commit 702c95a, and again on that of commit 0df40fb, whose model,
+scripts, benches and cells they used unchanged (other files were being edited
+beside them), and both times gave the figures below. Their plots are in the
+datasheet.
 
 Agreement on the static sweep
 -----------------------------

@@ -1,0 +1,7 @@
+* The cells of bench step
+* dhomax_core
+.subckt dhomax_core VDD VSS G1 G2 G3 G4 OUT FB VBP VCLAMP
+.ends dhomax_core
+
+.subckt dhomax_bias VDD VSS VDDL IBIAS VBP VCLAMP VBPT BIAS_OK
+.ends dhomax_bias
