@@ -126,15 +126,15 @@ input 1 2 to 40 mV below input 2.
 Run
 ---
 
-``make -f Makefile -f benches/handover/handover.mk handover`` ran once, in the
-work tree of commit 0df40fb with uncommitted changes. The handover bench, its
-script and its tests were not yet committed, and some documents were being
-edited, while the circuits, the cells' netlists and the included bench files
-equalled those of 0df40fb. The target ran ``signoff sim`` on the bench at the
-three corners, two runs at a time, each ngspice on one thread, and wrote
-build/handover/lag.txt, whose first line names the commit as 0df40fb-dirty.
-No run failed or stopped, and every table passed the script's checks. The whole
-target took 3.5 minutes.
+``make handover`` ran on commit e0963c6 with a clean work tree, and
+build/handover/lag.txt, which the target writes, names that commit. The
+target ran ``signoff sim`` on the bench at the three corners, two runs at a
+time, each ngspice on one thread. No run failed or stopped, and every table
+passed the script's checks. The whole target took 3 minutes 50 seconds. A
+first run, on the work tree of commit 0df40fb before the bench was committed,
+gave the same lags to the last digit shown. The table gives that first run's
+times. In the run on e0963c6 the corners took 119 s (typical), 120 s (slow) and
+108 s (fast).
 
 .. list-table:: Run times, from the creation of the deck to the post log
    :header-rows: 1

@@ -86,19 +86,40 @@ and are open (Design failures, Benches).
 | comparator_startup | no wrong decision | 0 wrong of 18 | all |
 | core_error (dhomax_core alone) | -3 to 3 mV | within 0.04 mV | all |
 | core_area (dhomax_core alone) | at most 10000 um2 | 3895 um2 | drawn |
+| model_match | at most 1 mV | 0.30 to 0.41 mV | all |
+| sequencer_bench | no failed check | 0 failed | judged once, around the model |
+| calibration_cycles | at most 100 | 77 | judged once, around the model |
+| sequencer_reset | no unknown output | 0 unknown | Icarus |
+| sequencer_setup_slack | at least 0 | 8.15 ns | slow and fast cells, 5 % derate |
+| sequencer_hold_slack | at least 0 | 0.13 ns | slow and fast cells, 5 % derate |
+| sequencer_violations | none | 0 | routed |
+
+The model rows compare the Verilog-A model with the transistors over the
+static error sweep, with parameters taken at the same corner. The sequencer
+rows come from its self-checking bench around the model (d_cosim with Icarus),
+the reset test in Icarus, and the kit's stock OpenROAD flow at the standard
+cells' slow and fast corners. Routed, dhomax_seq takes a die of 29,587 um2
+(core 18,035 um2) with 497 cells, 54 of them flip-flops.
 
 The calibration took 77 clock cycles at typical and 76 at fast from RST_N release,
 BIAS_OK's wait included, and left all codes at zero without mismatch. With
 mismatch it left codes from -5 to 1. The core passes DRC and LVS, and the
 project's own rule script measures 5.1 um as the worst LU.b distance (limit
-20 um) and no wide-metal spacing violation. Both planted faults were caught: the
-VBP diode typed ten times too wide fails settling, and the mirror diode's missing
-drain strap fails LVS.
+20 um) and no wide-metal spacing violation. All four planted faults were caught:
+the VBP diode typed ten times too wide fails settling, trim bit 2's source drawn
+as one unit in place of four moves the model's trim step and fails model_match,
+the mirror diode's missing drain strap fails LVS, and the exchanged search that
+keeps the comparator's decision as it comes fails the sequencer bench.
+
+doc/datasheet.rst describes the macro, its pins and calibration, and gives the
+results at each corner with plots, the model, the comparator's noise estimate
+and the limitations.
 
 ## Using it
 
 The project needs the chip image's tools on PATH: ngspice 45 with d_cosim and
-Icarus, xschem, Icarus Verilog, Yosys, Magic, KLayout, Tcl, and `signoff`, the
+Icarus, xschem, Icarus Verilog, Yosys, Magic, KLayout, OpenVAF, OpenROAD with its
+flow scripts in FLOW_HOME, Tcl, and `signoff`, the
 sign-off command that judges every row of the specification against the limits in
 signoff/dhomax.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -118,17 +139,26 @@ CI does after the tests and the rule checks (.ci/run). The other targets are
 LU.b and wide-metal spacing measurement on it), `make layout-png` (the layout
 picture in doc/), `make crossings` (the short benches at the crossings, outside
 CI) and `make crossings-tie` (the tie bench on both mismatch seeds at the sign-off
-corners), both recorded in doc/crossings.rst.
+corners), both recorded in doc/crossings.rst. `make model` compiles the
+Verilog-A model, `make sequencer` runs the sequencer bench around the model, and
+`make flow` takes dhomax_seq through the OpenROAD flow. The records outside CI
+are `make model-transfer` and `make model-drift` (doc/model_records.rst),
+`make handover` (doc/handover.rst) and `make comparator-noise` (in the
+datasheet). `make datasheet-plots RUN=... COMMIT=... MODEL_COMMIT=...` draws the
+datasheet's plots into doc/plots/ from a whole sign-off run and the records. It
+needs gnuplot (Debian package gnuplot-nox), which CI does not use.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, netlisted by make into build/xschem/ |
 | spice/ | assemblies: dhomax_trim, dhomax_comparator, dhomax_analog |
 | layout/ | the Magic Tcl script that draws dhomax_core, and its GDS and picture helpers |
-| rtl/dhomax_seq.sv | calibration sequencer |
-| benches/ | ngspice decks, and the d_cosim wrapper of the sequencer |
-| scripts/ | the measurements that read the benches' output, and the rule script |
+| rtl/ | calibration sequencer dhomax_seq, and its reset test |
+| model/ | Verilog-A model dhomax_model and its make fragment |
+| flow/ | OpenROAD flow of the sequencer: configuration, constraints and script |
+| benches/ | ngspice decks, the d_cosim wrapper of the sequencer, and the records' configurations |
+| scripts/ | the measurements that read the benches' output, the model and sequencer benches, the flow's figures, the plot generator and the rule script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and its report generator |
 | tests/ | tests of the scripts, their cases, and the planted faults |
-| doc/ | design review, design failures, crossings, bench times and the layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings, records, bench times and the layout picture |
