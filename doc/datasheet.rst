@@ -443,10 +443,6 @@ Calibration leaves OUT 0 to 1 LSB below VREFL, since both searches end on the
 largest code that keeps OUT at or below VREFL. That is about -0.3 mV on
 average, inside the error budget.
 
-With the comparator disabled nothing sets its output latch, so CMP_OUT may rest
-at either level or, on a few mismatch seeds, near mid-rail. CMP_OUT is read only
-while CMP_EN is high.
-
 The model's comparator offset, its decision width and the supply threshold of
 BIAS_OK are set on the instance line, not taken from the transistors. The
 sequencer bench sets them per case.

@@ -304,11 +304,15 @@ Pretrim operating points that do not converge (fixed)
    the extracted core) the operating point put it in either
    state, and on five seeds at the metastable point, with QP and QN near
    1.3 V. The sequencer reads CMP_OUT only while the comparator is enabled,
-   so no decision depends on it, but the node is undefined. A small NMOS
-   device from QP to VSS, gated by the latch's ENB, defines it. It is not in
-   the design yet, because every change to the comparator is judged only by a
-   whole run of the calibrating benches, whose slow-corner stops are still
-   open. It is in the pending list.
+   so no decision depends on it, but the node was undefined. A small NMOS
+   device (M36, 0.5u/0.45u) from QP to VSS, gated by the latch's ENB, now
+   holds QP low while the comparator is disabled, so CMP_OUT is low then. On
+   the 40 seeds of the pretrim bench at typical (``signoff sim``, schematic
+   with the extracted core) the pre-trim error is the same as before, and a
+   copy of that deck which prints the latch's nodes finds QP under 2 nV, QN
+   at 3.2999 V and CMP_OUT under 1 nV on every seed. The startup bench at
+   typical still finds no wrong decision. The calibrating benches judge it in the whole run
+   named in the README.
 
 Twenty Newton iterations a time point with KLU (fixed in the fixed-input benches)
    After KLU came in, the step bench took 605 s at typical, against 93 s

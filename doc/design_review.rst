@@ -6,7 +6,8 @@ architecture was read against the dhomax specification and concrete cases were
 worked by hand, cases 11 to 13 of a second reading of the architecture,
 cases 14 to 18 of a review of the first whole sign-off run, case 19 of
 the bench times that followed it, and cases 20 onward of the model, the
-sequencer's bench and the datasheet records. Each
+sequencer's bench and the datasheet records, together with the latch finding
+of the pretrim investigation (case 23). Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -228,3 +229,13 @@ row says that it is not made yet.
        bench, which takes about 3 minutes a corner.
      - the model bench at typical on a patched copy (signoff sim), and the
        faults item of the whole run named in the README
+   * - 23
+     - With CMP_EN low nothing set the comparator's set-reset latch. Its
+       operating point fell on either state or, on 5 of the 40 pretrim
+       seeds at typical, on the metastable point with QP and QN near 1.3 V.
+     - minor
+     - An NMOS device gated by the latch's ENB holds QP low while the
+       comparator is disabled, so CMP_OUT is low then.
+     - pretrim bench on its 40 seeds and startup bench at typical
+       (signoff sim), and every calibrating bench of the whole run named in
+       the README

@@ -219,6 +219,13 @@ C {lab_pin.sym} 840 -290 0 1 {name=l145 lab=QN}
 C {lab_pin.sym} 840 -230 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 800 -260 0 0 {name=l147 lab=QP}
 C {lab_pin.sym} 840 -260 0 1 {name=l148 lab=VSS}
+T {cleared while disabled} 940 -440 0 0 0.2 0.2 {}
+T {With the comparator disabled nothing sets this latch, and the operating point fell on either state or on the metastable point by mismatch. QP is held low, so CMP_OUT is low while CMP_EN is low.} 700 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -260 0 0 {name=M36 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 -290 0 1 {name=l185 lab=QP}
+C {lab_pin.sym} 960 -230 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 920 -260 0 0 {name=l187 lab=ENB}
+C {lab_pin.sym} 960 -260 0 1 {name=l188 lab=VSS}
 T {shift down to VDDL} 1050 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -520 0 0 {name=M40P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -550 0 1 {name=l157 lab=VDDL}
