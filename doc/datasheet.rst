@@ -423,8 +423,9 @@ takes such a decision ends at most one code away from the right one.
 
 These figures were made by ``make comparator-noise``, which runs the bench
 ``comparator_noise`` (benches/comparator_noise.sp) with ``signoff sim`` at the
-three corners. The run was made on commit e0963c6 with a clean work tree, and
-gave the same figures as a first run before the bench was committed. Every
+three corners. The run was made on commit 17b95d8 with a clean work tree, and
+gave the same figures as the runs before the bench was committed and before
+the latch's clearing device came in. Every
 cell in it is a schematic: dhomax_bias, dhomax_clockgate, dhomax_levelshift, dhomax_preamp and
 dhomax_latch. The trim steps are the largest steps of the trim bench in the whole
 sign-off run named under Results.
