@@ -1,16 +1,17 @@
 Bench times
 ===========
 
-Each bench's time a run in the whole `.ci/run` of commit 702c95a, on a clean
-clone with eight cores, on 25 December. Sign-off ran eight ngspice runs at a
-time, one thread each. For most of the run the machine also carried one or two
-other simulations and, for about ten minutes, a two-thread OpenROAD run, so the
-times are somewhat longer than on an idle machine. A time is from the creation of
-the run's deck to the last write of its log, so it includes ngspice's start and
-the loading of the models, but no queueing. The whole `.ci/run` took 41 minutes
-(2459 s). Of that, the sign-off of signoff/dhomax.toml took 2342 s for its rows
-and 73 s for its planted fault, and that of signoff/dhomax_core.toml under half
-a minute.
+Each bench's time a run in the whole ``.ci/run`` of commit 87ac25a, on a clean
+clone with an empty HOME and eight cores, on 25 December. Sign-off ran eight
+runs at a time, each ngspice on one thread. For most of the run the machine
+also carried one or two single-threaded debugging simulations of the
+slow-corner stop, so the times are somewhat longer than on an idle machine. A
+time is from the creation of the run's first file to the last write in its
+folder, so it includes ngspice's start and the loading of the models, but no
+queueing. The whole ``.ci/run`` took 41 minutes (2479 s). Of that, the sign-off
+of signoff/dhomax.toml took 2082 s for its rows and 348 s for its three planted
+faults, and that of signoff/dhomax_core.toml under a minute. The tests, the
+builds and the rule checks took the rest.
 
 .. list-table::
    :header-rows: 1
@@ -23,64 +24,88 @@ a minute.
      - fast (s)
    * - function
      - 3
-     - 1244
-     - 340 (stops at 47 us)
-     - 1201
+     - 992
+     - 276 (stops at 47 us)
+     - 950
    * - static
      - 6
-     - 1230, 1200
-     - 435 (seed 1, stops at 54 us), 1220
-     - 1176, 1249
+     - 925, 957
+     - 354 (seed 1, stops at 54 us), 962
+     - 899, 1016
    * - tie
      - 3
-     - 1355
-     - 293 (stops at 42 us)
-     - 1107
+     - 1054
+     - 231 (stops at 42 us)
+     - 1079
    * - trim
      - 3
-     - 741
-     - 735
-     - 730
+     - 760
+     - 745
+     - 784
    * - startup
      - 3
-     - 313
-     - 317
-     - 288
+     - 292
+     - 285
+     - 296
    * - supply
      - 3
-     - 54
-     - 217
-     - 68
+     - 64
+     - 184
+     - 58
    * - loop
      - 3
-     - 172
-     - 180
-     - 150
+     - 186
+     - 149
+     - 144
    * - step
      - 3
-     - 92
-     - 99
-     - 84
+     - 89
+     - 102
+     - 104
    * - psrr
      - 3
-     - 44
-     - 52
-     - 35
+     - 48
+     - 47
+     - 40
+   * - model
+     - 3
+     - 229
+     - 364
+     - 193
    * - pretrim
      - 40
-     - 21 on average, 29 at most
-     -
-     -
+     - 18 on average, 39 at most
+     - 
+     - 
+   * - sequencer
+     - 1
+     - 17
+     - 
+     - 
+   * - reset
+     - 1
+     - 3
+     - 
+     - 
+   * - flow
+     - 1
+     - 328 (slow and fast cells)
+     - 
+     - 
 
-The planted circuit fault reruns the step bench at the three corners. The
-fixed-input benches now run KLU at a pivot threshold of 0.1, and the supply
+The sequencer, reset and flow benches run once, since no analog corner bears
+on them. The planted faults run in parallel: the circuit fault on the bias
+line reruns the step bench at the three corners (164 s), the circuit fault in
+trim bit 2 reruns the model bench (346 s), and the logic fault reruns the
+sequencer bench (27 s).
+
+The fixed-input benches run KLU at a pivot threshold of 0.1, and the supply
 bench runs Sparse 1.3 (Design failures, Benches). Against the run of commit
-a6b86a7 that took the step bench from 466 to 605 s down to 84 to 99 s, the
-startup bench from 349 to 502 s down to about 300 s, and the planted fault from
-411 to 73 s. A calibrating run still takes about 20 minutes at typical and
-fast. Its clock edges cost about 300 time points a cycle, and with an XSPICE
-device present ngspice cuts trtol from 7 to 1 unless it is restored, which the
-calibrating benches do. These benches keep KLU's default pivot threshold
-(Design failures, Benches). Their Newton iterations a time point were not
-counted. They bound the whole run: twelve of them on eight cores take two
-waves.
+a6b86a7 that took the step bench from 466 to 605 s down to about 100 s, and the
+startup bench from 349 to 502 s down to about 300 s. A calibrating run takes 15
+to 18 minutes at typical and fast. Its clock edges cost about 300 time points
+a cycle, and with an XSPICE device present ngspice cuts trtol from 7 to 1
+unless it is restored, which the calibrating benches do. These benches keep
+KLU's default pivot threshold (Design failures, Benches). Their Newton
+iterations a time point were not counted. They bound the whole run: twelve of
+them on eight cores take two waves.

@@ -154,9 +154,10 @@ Results
 -------
 
 Every figure in this section comes from the whole sign-off run of commit
-RUNCOMMIT on a clean clone (RUNNOTE). The transistor figures simulate the
-extracted layout of dhomax_core with every other cell on its schematic, with
-junction areas and estimated wire loads. The model figures come from the
+87ac25a, made by ``.ci/run`` on a clean clone with an empty HOME in 41 minutes
+on eight cores. The transistor figures simulate the extracted layout of
+dhomax_core with every other cell on its schematic, with junction areas and
+estimated wire loads. The model figures come from the
 Verilog-A model with parameters taken at the same corner. The limits are those
 of the specification.
 
@@ -292,7 +293,11 @@ equations of the design: each input with its own offset and trim, the minimum
 through the loop's finite gain and a dominant pole, supply rejection with its
 roll-off, the tie shift, soft output limits and a temperature coefficient.
 The model bench takes its parameters from DC and AC runs of the transistors at
-each corner and holds it to them over the static error sweep.
+each corner and holds it to them over the static error sweep. The table
+comes from the model bench of the whole run named above, and the transfer and
+drift below from the records of Model records, made on the work tree of
+commit 0df40fb. Its cells differ from that run's only by the comparator
+latch's clearing device, which acts on the comparator's output alone.
 
 .. list-table:: Model parameters and agreement
    :header-rows: 1

@@ -278,6 +278,26 @@ Timestep too small at the slow corner and at one typical edge (not fixed)
    judge stay in signoff/pending. These replays were debugging decks of the
    schematic cells with the extracted core, outside the project.
 
+   The whole run of commit 87ac25a, with the latch's clearing device, stopped
+   at the same 47, 54 and 42 us, and a replay of the slow function run on its
+   cells stopped at 47.000 us with vdd blamed, as before. Every stop so far
+   lies at the start of a rising clock edge, and the last step tried is
+   always 1.25e-19 s, so Newton fails from the settled state for every step
+   that ngspice tries. We tested three causes on that replay, one run each.
+   A 1 pS shunt from every node to ground (rshunt), which would define any
+   node left floating, still stopped at 47.000 us. A stiff thermal node in
+   the kit's poly resistors (their r3_cmc model keeps one on about 1e-10 S
+   with self-heating off) was not it either: a copy of the models with that
+   conductance raised to 1 mS still stopped there. Nor was the Newton
+   tolerance: with reltol at 1e-5 the replay stopped at 47.000 us too. What
+   moves the stop is any change of where the time points fall. A breakpoint
+   of an unconnected source at 46.95 us, or the clock 0.25 ns later, let the
+   replay past 47 us, and it stopped at the rising edge at 52 us instead. So
+   the state at the start of some rising edges admits no Newton solution
+   for any step, and we have not found the node that carries it. These were
+   debugging decks outside the project, schematic cells with the extracted
+   core.
+
 Pretrim operating points that do not converge (fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch
    seed 18 at typical failed under every homotopy ngspice tries, with vdd

@@ -16,8 +16,9 @@ datasheet.
 Agreement on the static sweep
 -----------------------------
 
-Model bench, one run a corner (``signoff sim`` of bench ``model``, about 4
-minutes a corner with the extraction of the core).
+Model bench, one run a corner, in the whole run of commit 87ac25a (the
+``.ci/run`` that the README names), between 3 and 6 minutes a corner. The
+figures equal those of the earlier ``signoff sim`` runs of the bench.
 
 .. list-table::
    :header-rows: 1

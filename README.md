@@ -45,11 +45,13 @@ it rises, so that the trim DACs' bias lines have settled before the first search
 
 ## Results
 
-Figures are from the whole `.ci/run` of commit 702c95a on a clean clone, on 25
-December, which took 41 minutes on eight cores. A second whole run, of commit
-26f1307, which changed only the crossings report generator, the Makefile's
-crossings targets and documents, gave the same figures and verdicts in 38
-minutes. dhomax_core is drawn (3895 um2,
+Figures are from the whole `.ci/run` of commit 87ac25a on a clean clone with an
+empty HOME, on 25 December, which took 41 minutes on eight cores and exited 0
+with `SIGNOFF OPEN dhomax` (only the three slow-corner stops below are open) and
+`SIGNOFF PASS dhomax_core`. For most of that run the machine also carried one or
+two debugging simulations of the slow-corner stop. The figures equal those of the
+earlier whole runs of commits 702c95a and 26f1307, before the model, the
+sequencer's checks and the latch's clearing device came in. dhomax_core is drawn (3895 um2,
 doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
 other cells are schematics with estimated wire loads. So settling and both supply
 rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
@@ -57,12 +59,15 @@ rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
 125 C, bcs). The list of open items, with their best figures, is signoff/pending,
 and doc/bench_times.rst gives each bench's time. The short benches were also run
 at nine crossings of process, supply, temperature and passives, and the tie bench
-on both mismatch seeds, outside CI (doc/crossings.rst): every row was met at
+on both mismatch seeds, outside CI and on the cells before the latch's clearing
+device (doc/crossings.rst): every row was met at
 every crossing, and eight of the nine tie runs gave -0.47 to 0.11 mV (the fast run
 of seed 2 stopped at 78 us).
 
 Every calibrating run at typical and fast, and the static run of seed 2 at slow,
-ran through. The slow function, tie and seed-1 static runs still stop with
+ran through, although the operating point of that slow run failed gmin and source
+stepping and was found only by ngspice's transient fallback (listed in
+signoff/pending). The slow function, tie and seed-1 static runs still stop with
 'timestep too small' during calibration, so those three rows have no slow figure
 and are open (Design failures, Benches).
 
