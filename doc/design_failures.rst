@@ -292,9 +292,14 @@ Timestep too small at the slow corner and at one typical edge (not fixed)
    tolerance: with reltol at 1e-5 the replay stopped at 47.000 us too. What
    moves the stop is any change of where the time points fall. A breakpoint
    of an unconnected source at 46.95 us, or the clock 0.25 ns later, let the
-   replay past 47 us, and it stopped at the rising edge at 52 us instead. So
-   the state at the start of some rising edges admits no Newton solution
-   for any step, and we have not found the node that carries it. These were
+   replay past 47 us, and it stopped at the rising edge at 52 us instead.
+   With ngspice's debug output on (set ngdebug), the linear solution comes out
+   NaN at some Newton iterations, with vdd the first node reported, both in
+   the replay that stops and in the same replay ended at 46.99 us, which
+   runs through. So a NaN solution also occurs at points that ngspice gets
+   past by cutting the step, and at the start of some rising edges it never
+   does. Whether a device model returns NaN there, and which one, is not
+   found. Integration order 1 throughout (maxord=1) stopped at 47.000 us too. These were
    debugging decks outside the project, schematic cells with the extracted
    core.
 
