@@ -10,14 +10,14 @@ set cases [file join $root tests cases flow]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dhomax-flow-tests-[pid]]
 
 # a run's report, result and log folders, from the cases under the flow's names
-proc make_run {corners finish route sdc {route_log route.log}} {
+proc make_run {corners finish route sdc {route_log route_log.txt}} {
     file delete -force $::scratch
     foreach folder {reports results logs} {
         file mkdir [file join $::scratch $folder]
     }
     foreach {case name} [list $corners reports/6_corners.rpt $finish reports/6_finish.rpt \
             $route reports/5_route_drc.rpt $sdc results/6_1_fill.sdc $route_log logs/5_2_route.log \
-            floorplan.log logs/2_1_floorplan.log report.log logs/6_report.log] {
+            floorplan_log.txt logs/2_1_floorplan.log report_log.txt logs/6_report.log] {
         if {$case ne ""} {
             file copy [file join $::cases $case] [file join $::scratch $name]
         }
@@ -116,29 +116,29 @@ test derate-3 {constraints without a derate fail} -body {
 # ---- router's log
 
 test route-log-1 {the last count is the router's own} -body {
-    flow_figures::route_log_violations [file join $cases route.log]
+    flow_figures::route_log_violations [file join $cases route_log.txt]
 } -result 2
 
 test route-log-2 {a log without a count fails} -body {
-    flow_figures::route_log_violations [file join $cases floorplan.log]
+    flow_figures::route_log_violations [file join $cases floorplan_log.txt]
 } -returnCodes error -match glob -result {*logs no violation count}
 
 # ---- size
 
 test size-1 {die and core area} -body {
-    flow_figures::floorplan [file join $cases floorplan.log]
+    flow_figures::floorplan [file join $cases floorplan_log.txt]
 } -result {die_area_um2 25801.5 core_area_um2 15338.0}
 
 test size-2 {a log without the core area fails} -body {
-    flow_figures::floorplan [file join $cases floorplan_no_core.log]
+    flow_figures::floorplan [file join $cases floorplan_no_core_log.txt]
 } -returnCodes error -match glob -result {*gives no core area}
 
 test size-3 {cells without fillers} -body {
-    flow_figures::cell_count [file join $cases report.log]
+    flow_figures::cell_count [file join $cases report_log.txt]
 } -result 497
 
 test size-4 {a garbled cell count fails} -body {
-    flow_figures::cell_count [file join $cases report_garbled.log]
+    flow_figures::cell_count [file join $cases report_garbled_log.txt]
 } -returnCodes error -match glob -result {*no single cell report with a total}
 
 # ---- whole run
@@ -164,7 +164,7 @@ test collect-5 {a run without the corners' report fails} -body {
 } -returnCodes error -match glob -result {no report *6_corners.rpt}
 
 test collect-6 {a clean route leaves the timing violations} -body {
-    dict get [flow_figures::collect {*}[make_run corners.rpt finish.rpt route_clean.rpt fill.sdc route_clean.log]] violations
+    dict get [flow_figures::collect {*}[make_run corners.rpt finish.rpt route_clean.rpt fill.sdc route_clean_log.txt]] violations
 } -result 3
 
 file delete -force $scratch

@@ -14,6 +14,23 @@ proc case {name} {
     file join $::cases $name
 }
 
+# a static run folder under sign-off's file names, from the case's text files
+proc static_run {name} {
+    set folder [file join $::scratch static $name]
+    file delete -force $folder
+    set source [case static/$name]
+    if {![file isdirectory $source]} {
+        return $folder
+    }
+    file mkdir $folder
+    foreach log {post run} {
+        if {[file exists [file join $source $log.txt]]} {
+            file copy [file join $source $log.txt] [file join $folder $log.log]
+        }
+    }
+    return $folder
+}
+
 proc rounded {rows {format %.3f}} {
     set result {}
     foreach row $rows {
@@ -116,28 +133,28 @@ test deck-4 {a deck without ripple fails} -body {
 # ---- static
 
 test static-1 {errors in the staircase's order: input 3 at 0.7 V is the 17th} -body {
-    set points [plots::static_points [plots::static_errors [case static/known]]]
+    set points [plots::static_points [plots::static_errors [static_run known]]]
     list [llength $points] [lindex $points 0] [lindex $points 16] [lindex $points 7] [lindex $points end]
 } -result {28 {1 0.3 -1.4} {3 0.7 0.2} {2 0.3 -0.7} {4 1.5 1.3}}
 
 test static-2 {a stopped run gives no errors} -body {
-    plots::static_errors [case static/stopped]
+    plots::static_errors [static_run stopped]
 } -result {}
 
 test static-3 {a run without figures that did not stop fails} -body {
-    plots::static_errors [case static/silent]
+    plots::static_errors [static_run silent]
 } -returnCodes error -match glob -result {*has no static figures, and its run did not stop}
 
 test static-4 {a short list of errors fails} -body {
-    plots::static_errors [case static/short]
+    plots::static_errors [static_run short]
 } -returnCodes error -match glob -result {*holds 27 errors, not 28}
 
 test static-5 {a garbled error fails} -body {
-    plots::static_errors [case static/garbled]
+    plots::static_errors [static_run garbled]
 } -returnCodes error -match glob -result {*line 21: 'error_mv = 0.2.1'}
 
 test static-6 {a missing run folder fails} -body {
-    plots::static_errors [case static/absent]
+    plots::static_errors [static_run absent]
 } -returnCodes error -match glob -result {no run folder *absent}
 
 # ---- step
