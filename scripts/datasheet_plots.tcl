@@ -290,56 +290,6 @@ proc plots::rejection {table amplitude} {
     return $rows
 }
 
-# OUT at every code of every input, read from the trim staircase as
-# post::trim reads it, which keeps its curves to itself. Returns a dict
-# input -> code -> OUT in volts.
-proc plots::trim_codes {table vddl} {
-    set window 1e-6
-    set drift 10e-6
-    set times [measure::column $table time]
-    set out [measure::column $table v(out)]
-    set sources [post::inputs $table src]
-    set drives {}
-    foreach input {1 2 3 4} {
-        foreach bit {5 4 3 2 1 0} {
-            lappend drives [measure::column $table v(drive${input}_$bit)]
-        }
-    }
-
-    set codes [dict create]
-    foreach point [measure::plateaus $times [concat $sources $drives] [expr {2 * $window}]] {
-        set end [lindex $point 1]
-        set levels {}
-        foreach source $sources {
-            lappend levels [measure::value_at $times $source $end]
-        }
-        set order [lsort -real -indices $levels]
-        set input [expr {[lindex $order 0] + 1}]
-        if {[lindex $levels [lindex $order 1]] - [lindex $levels [lindex $order 0]] < 0.1} {
-            error [format "no single winner at %.3f us" [expr {$end * 1e6}]]
-        }
-
-        set magnitude 0
-        foreach bit {4 3 2 1 0} {
-            set column [lindex $drives [expr {6 * ($input - 1) + 5 - $bit}]]
-            set magnitude [expr {2 * $magnitude + [measure::bit_at $times $column $end $vddl]}]
-        }
-        set sign [measure::bit_at $times [lindex $drives [expr {6 * ($input - 1)}]] $end $vddl]
-        set code [expr {$sign ? -$magnitude : $magnitude}]
-        if {[dict exists $codes $input $code]} {
-            error "input $input holds code $code twice"
-        }
-
-        set now [measure::value_at $times $out $end]
-        set before [measure::value_at $times $out [expr {$end - $window}]]
-        if {abs($now - $before) > $drift} {
-            error [format "input %d code %d: output still moving at %.3f us" $input $code [expr {$end * 1e6}]]
-        }
-        dict set codes $input $code $now
-    }
-    return $codes
-}
-
 # Rows {code mV} of OUT minus its code-0 value, for every code of one input.
 proc plots::trim_curve {codes input} {
     if {![dict exists $codes $input 0]} {
@@ -639,7 +589,7 @@ proc plots::trim_plot {run commit work out} {
         set folder [file join $run spec trim $corner]
         lappend folders $folder
         set vddl [deck_parameter [file join $folder run.sp] vddl]
-        set codes [trim_codes [measure::read_table [file join $folder trim.dat]] $vddl]
+        set codes [post::trim_curves [measure::read_table [file join $folder trim.dat]] $vddl]
         set path [write_rows [file join $work trim_$corner.dat] [trim_curve $codes 1]]
         lappend lines "'$path' using 1:2 with linespoints lt $type title '$corner'"
     }

@@ -219,16 +219,15 @@ proc post::psrr {folder} {
     }
 }
 
-# Every code of every input from one transient staircase. A plateau is a
-# stretch over which the sources and every trim bit hold still; its input is
-# the lowest source, its code is read from that input's bits, and its output
-# is read at the end, after checking that it has stopped moving.
-proc post::trim {folder} {
+# Every code of every input from one transient staircase, a dict
+# input -> code -> OUT. A plateau is a stretch over which the sources and every
+# trim bit hold still; its input is the lowest source, its code is read from
+# that input's bits, and its output is read at the end, after checking that it
+# has stopped moving.
+proc post::trim_curves {table vddl} {
     # a code is read when the output moved less than 10 uV in the last 1 us
     set window 1e-6
     set drift 10e-6
-    set vddl [corner_value vddl]
-    set table [measure::read_table [file join $folder trim.dat]]
     set times [measure::column $table time]
     set out [measure::column $table v(out)]
     set sources [inputs $table src]
@@ -271,6 +270,13 @@ proc post::trim {folder} {
         }
         dict set curves $input $code $now
     }
+    return $curves
+}
+
+# Range and largest step of every input's trim
+proc post::trim {folder} {
+    set table [measure::read_table [file join $folder trim.dat]]
+    set curves [trim_curves $table [corner_value vddl]]
 
     foreach input {1 2 3 4} {
         for {set code -31} {$code <= 31} {incr code} {

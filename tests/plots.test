@@ -289,7 +289,7 @@ proc trim_table {path points step} {
 test trim-1 {codes of input 1 and input 2, signs and bit weights} -body {
     set path [file join $scratch trim1.dat]
     trim_table $path {{1 0} {1 3} {1 -5} {2 7} {1 31}} 0.7e-3
-    set codes [plots::trim_codes [measure::read_table $path] 1.2]
+    set codes [post::trim_curves [measure::read_table $path] 1.2]
     set result {}
     foreach input {1 2} {
         foreach code [lsort -integer [dict keys [dict get $codes $input]]] {
@@ -303,13 +303,13 @@ test trim-2 {a code held twice fails} -body {
     set path [file join $scratch trim2.dat]
     # code 3 twice, kept apart by code 4, since back to back they make one plateau
     trim_table $path {{1 3} {1 4} {1 3}} 0.7e-3
-    plots::trim_codes [measure::read_table $path] 1.2
+    post::trim_curves [measure::read_table $path] 1.2
 } -returnCodes error -result {input 1 holds code 3 twice}
 
 test trim-3 {a missing drive column fails} -body {
     set path [file join $scratch trim3.dat]
     write_table $path {time v(out) v(src1) v(src2) v(src3) v(src4)} {{0 0.9 0.9 1.5 1.5 1.5} {1e-6 0.9 0.9 1.5 1.5 1.5}}
-    plots::trim_codes [measure::read_table $path] 1.2
+    post::trim_curves [measure::read_table $path] 1.2
 } -returnCodes error -match glob -result {no column v(drive1_5)*}
 
 proc trim_dict {skip} {
