@@ -23,9 +23,7 @@ set log [file join $work flow.log]
 set command [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
     WORK_HOME=$work NUM_CORES=2 finish]
 if {[catch {exec {*}$command >& $log}]} {
-    set channel [open $log r]
-    set lines [split [string trimright [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trimright [measure::read_text $log]] "\n"]
     puts stderr [join [lrange $lines end-30 end] "\n"]
     puts stderr "the flow failed, see $log"
     exit 1

@@ -18,21 +18,6 @@ namespace eval plots {
 
 # ---- reading
 
-proc plots::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Tcl takes nan and inf for numbers
-proc plots::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 proc plots::valid_commit {commit} {
     regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit
 }
@@ -40,7 +25,7 @@ proc plots::valid_commit {commit} {
 # Commit that a sign-off report names, or {} when it names none. A report
 # that is not a sign-off report fails.
 proc plots::report_commit {path} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     if {[catch {json::json2dict $text} report] || [catch {dict exists $report verdict} known] || !$known} {
         error "$path is not a sign-off report"
     }
@@ -76,10 +61,10 @@ proc plots::run_commit {named given} {
 # so every definition must give the same number.
 proc plots::deck_parameter {path name} {
     set found {}
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {![regexp -nocase {^\s*\.param\s} $line]} continue
         foreach {all value} [regexp -all -inline -nocase "(?:^|\\s)$name\\s*=\\s*(\\S+)" $line] {
-            if {![finite $value]} {
+            if {![measure::finite $value]} {
                 error "$path sets $name to '$value'"
             }
             lappend found [expr {double($value)}]
@@ -95,9 +80,9 @@ proc plots::deck_parameter {path name} {
 # Amplitude of the supply ripple in an AC deck, from its alter lines.
 proc plots::supply_amplitude {path} {
     set found {}
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[regexp -nocase {^\s*alter\s+vsupply\s+acmag\s*=\s*(\S+)\s*$} $line -> value]} {
-            if {![finite $value]} {
+            if {![measure::finite $value]} {
                 error "$path sets the ripple to '$value'"
             }
             if {$value != 0} {
@@ -119,7 +104,7 @@ proc plots::view {path} {
     set extracted {}
     set cells 0
     set previous {}
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> cell]} {
             incr cells
             if {[regexp "^\\*\\s*$cell, extracted" $previous]} {
@@ -161,7 +146,7 @@ proc plots::stopped {folder} {
     if {![file readable $path]} {
         return 0
     }
-    regexp -nocase {timestep too small|simulation\(s\) aborted} [read_text $path]
+    regexp -nocase {timestep too small|simulation\(s\) aborted} [measure::read_text $path]
 }
 
 # The error_mv figures of one static run, as post::static prints them: in time
@@ -177,11 +162,11 @@ proc plots::static_errors {folder} {
     set log [file join $folder post.log]
     if {[file exists $log]} {
         set number 0
-        foreach line [split [read_text $log] "\n"] {
+        foreach line [split [measure::read_text $log] "\n"] {
             incr number
             set line [string trim $line]
             if {![string match error_mv* $line]} continue
-            if {![regexp {^error_mv = (\S+)$} $line -> value] || ![finite $value]} {
+            if {![regexp {^error_mv = (\S+)$} $line -> value] || ![measure::finite $value]} {
                 error "$log line $number: '$line'"
             }
             lappend errors $value
@@ -322,7 +307,7 @@ proc plots::error_curve {table scale input} {
 # corner -> rows {rate lag} by rising rate.
 proc plots::handover_table {path} {
     variable corners
-    set lines [split [string trim [read_text $path]] "\n"]
+    set lines [split [string trim [measure::read_text $path]] "\n"]
     if {![regexp {^#\s*(\S.*)$} [string trim [lindex $lines 0]] -> run]} {
         error "$path does not begin with a comment naming its run"
     }
@@ -334,7 +319,7 @@ proc plots::handover_table {path} {
         if {$line eq "" || [string match #* $line]} continue
         set words [regexp -all -inline {\S+} $line]
         lassign $words corner rate lag
-        if {[llength $words] != 3 || ![finite $rate] || ![finite $lag] || $rate <= 0} {
+        if {[llength $words] != 3 || ![measure::finite $rate] || ![measure::finite $lag] || $rate <= 0} {
             error "$path line $number: '$line'"
         }
         if {$corner ni $corners} {

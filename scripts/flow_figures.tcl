@@ -1,19 +1,11 @@
 # Figures of the sequencer's flow, read from the reports that ORFS and its
 # final hook wrote. Every procedure raises an error rather than guess.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval flow_figures {
     variable corners {slow fast}
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
-}
-
-proc flow_figures::read_text {path} {
-    if {![file readable $path]} {
-        error "no report $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Worst slack of each corner and check in the hook's report, a dict
@@ -26,7 +18,7 @@ proc flow_figures::corner_slacks {path} {
     set section ""
     set rows 0
     set line_number 0
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         incr line_number
         set line [string trim $line]
         if {[regexp {^== corner (\S+) (setup|hold)$} $line -> corner check]} {
@@ -101,7 +93,7 @@ proc flow_figures::finish_report {path} {
         fanout_count {^max fanout violation count ([0-9]+)$} \
         capacitance_count {^max cap violation count ([0-9]+)$}]
     set found [dict create]
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         set line [string trim $line]
         dict for {name pattern} $patterns {
             if {[regexp $pattern $line -> value]} {
@@ -126,7 +118,7 @@ proc flow_figures::finish_report {path} {
 proc flow_figures::route_violations {path} {
     set count 0
     set line_number 0
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         incr line_number
         if {[string trim $line] eq ""} continue
         if {[regexp {^\s*violation type: \S} $line]} {
@@ -146,7 +138,7 @@ proc flow_figures::check_derate {path} {
     variable number
     set early ""
     set late ""
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         if {[regexp "^set_timing_derate -early ($number)\$" [string trim $line] -> value]} {
             set early $value
         } elseif {[regexp "^set_timing_derate -late ($number)\$" [string trim $line] -> value]} {
@@ -165,7 +157,7 @@ proc flow_figures::check_derate {path} {
 # Final violation count that the router logged, which its report must match.
 proc flow_figures::route_log_violations {path} {
     set count ""
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         regexp {Number of violations = ([0-9]+)\.$} [string trim $line] -> count
     }
     if {$count eq ""} {
@@ -177,7 +169,7 @@ proc flow_figures::route_log_violations {path} {
 # Die and core area of the floorplan, in um2, from its log.
 proc flow_figures::floorplan {path} {
     variable number
-    set text [read_text $path]
+    set text [measure::read_text $path report]
     if {![regexp "Die BBox: +\\( +($number) +($number) +\\) +\\( +($number) +($number) +\\) um" $text -> x1 y1 x2 y2]} {
         error "$path gives no die box"
     }
@@ -196,7 +188,7 @@ proc flow_figures::cell_count {path} {
     set sum 0
     set fill 0
     set total ""
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [measure::read_text $path report] "\n"] {
         if {[regexp {^Cell type report:} $line]} {
             incr blocks
             set inside 1

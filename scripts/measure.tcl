@@ -5,16 +5,27 @@
 
 namespace eval measure {}
 
-# Reads a wrdata table written with wr_singlescale and wr_vecnames. Repeated
-# header lines (appended runs) are skipped. Complex columns come as a real and
-# an imaginary column under the same name; they are named NAME and NAME.imag.
-proc measure::read_table {path} {
+# Whole text of a file, or an error naming what was expected there
+proc measure::read_text {path {what file}} {
     if {![file readable $path]} {
-        error "no table $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Tcl takes nan and inf for numbers
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# Reads a wrdata table written with wr_singlescale and wr_vecnames. Repeated
+# header lines (appended runs) are skipped. Complex columns come as a real and
+# an imaginary column under the same name; they are named NAME and NAME.imag.
+proc measure::read_table {path} {
+    set text [read_text $path table]
 
     set header {}
     set rows {}
@@ -33,8 +44,7 @@ proc measure::read_table {path} {
             error "$path line $number: [llength $words] values under [llength $header] names"
         }
         foreach word $words {
-            # Tcl takes nan and inf for numbers
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+            if {![finite $word]} {
                 error "$path line $number: '$word' is not a number"
             }
         }

@@ -43,16 +43,12 @@ proc model::number {name} {
 
 # ---- measurements
 
-# Tcl takes nan and inf for numbers
-proc model::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
 
 # Input offset referred to the follower's input, from the output and the pin
 # at one point: OUT = gain / (1 + gain) * (pin + offset).
 proc model::offset {out pin gain} {
     foreach value [list $out $pin $gain] {
-        if {![finite $value]} {
+        if {![measure::finite $value]} {
             error "offset of '$out' at pin '$pin' with gain '$gain'"
         }
     }
@@ -138,7 +134,7 @@ proc model::largest_difference {first second} {
     }
     set largest 0.0
     foreach a $first b $second {
-        if {![finite $a] || ![finite $b]} {
+        if {![measure::finite $a] || ![measure::finite $b]} {
             error "'$a' against '$b' is not a pair of numbers"
         }
         set largest [expr {max($largest, abs($a - $b))}]

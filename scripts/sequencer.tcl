@@ -260,9 +260,7 @@ proc sequencer::deck {case folder root model} {
 # sign-off decks get it.
 proc sequencer::cosim_subcircuit {folder root} {
     set source [file join $root benches include sequencer.spice]
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $source]
     if {[string first {$ROOT} $text] < 0} {
         error "$source has no \$ROOT to fill in"
     }
@@ -284,10 +282,7 @@ proc sequencer::simulate {case folder root model} {
     if {$code} {
         error "case $name: ngspice failed ($message), see $log"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
+    foreach line [split [measure::read_text $log] "\n"] {
         if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown} $line]} {
             error "case $name: $line (see $log)"
         }
