@@ -57,6 +57,15 @@ proc plots::run_commit {named given} {
     return $named
 }
 
+# The one distinct value of a list; the message takes the count of distinct values
+proc plots::single {values message} {
+    set distinct [lsort -unique -real $values]
+    if {[llength $distinct] != 1} {
+        error [format $message [llength $distinct]]
+    }
+    return [lindex $distinct 0]
+}
+
 # Value of a .param in a deck. signoff writes the corner's parameters twice,
 # so every definition must give the same number.
 proc plots::deck_parameter {path name} {
@@ -70,11 +79,7 @@ proc plots::deck_parameter {path name} {
             lappend found [expr {double($value)}]
         }
     }
-    set found [lsort -unique -real $found]
-    if {[llength $found] != 1} {
-        error "$path sets $name to [llength $found] values, not one"
-    }
-    return [lindex $found 0]
+    return [single $found "[string map {% %%} $path] sets $name to %d values, not one"]
 }
 
 # Amplitude of the supply ripple in an AC deck, from its alter lines.
@@ -90,11 +95,7 @@ proc plots::supply_amplitude {path} {
             }
         }
     }
-    set found [lsort -unique -real $found]
-    if {[llength $found] != 1} {
-        error "$path sets [llength $found] ripple amplitudes, not one"
-    }
-    return [lindex $found 0]
+    return [single $found "[string map {% %%} $path] sets %d ripple amplitudes, not one"]
 }
 
 # What a run simulated, from the comment that signoff writes above each cell
