@@ -225,32 +225,15 @@ proc plots::window {times values t0 before after} {
     return $rows
 }
 
-# Rows {frequency dB degrees} of a loop gain from measure::tian_loop_gain, the
-# phase unwrapped from the lowest frequency as measure::phase_margin does.
+# Rows {frequency dB degrees} of a loop gain from measure::tian_loop_gain
 proc plots::bode {loop} {
-    set pi [expr {acos(-1)}]
     set rows {}
-    set previous {}
-    set offset 0.0
-    foreach point $loop {
-        lassign $point f t
-        set magnitude [measure::cabs $t]
+    foreach row [measure::loop_bode $loop] {
+        lassign $row f magnitude phase
         if {$magnitude <= 0} {
             error "loop gain is zero at $f Hz"
         }
-        set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / $pi + $offset}]
-        if {$previous ne {}} {
-            while {$phase - $previous > 180.0} {
-                set phase [expr {$phase - 360.0}]
-                set offset [expr {$offset - 360.0}]
-            }
-            while {$phase - $previous < -180.0} {
-                set phase [expr {$phase + 360.0}]
-                set offset [expr {$offset + 360.0}]
-            }
-        }
         lappend rows [list $f [expr {20.0 * log10($magnitude)}] $phase]
-        set previous $phase
     }
     if {$rows eq {}} {
         error "empty loop gain"

@@ -294,29 +294,44 @@ proc measure::tian_loop_gain {voltage_table current_table x y probe} {
 
 # Unity-gain frequency and phase margin of a loop gain from tian_loop_gain.
 # The phase is unwrapped from the lowest frequency, where T is positive real.
-proc measure::phase_margin {loop} {
+# Rows {frequency magnitude degrees} of a loop gain, the phase unwrapped from
+# the lowest frequency.
+proc measure::loop_bode {loop} {
     set pi [expr {acos(-1)}]
-    set previous_phase {}
-    set previous_magnitude {}
-    set previous_f {}
+    set rows {}
+    set previous {}
     set offset 0.0
     foreach point $loop {
         lassign $point f t
-        set magnitude [cabs $t]
         set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / $pi + $offset}]
-        if {$previous_phase ne {}} {
-            while {$phase - $previous_phase > 180.0} {
+        if {$previous ne {}} {
+            while {$phase - $previous > 180.0} {
                 set phase [expr {$phase - 360.0}]
                 set offset [expr {$offset - 360.0}]
             }
-            while {$phase - $previous_phase < -180.0} {
+            while {$phase - $previous < -180.0} {
                 set phase [expr {$phase + 360.0}]
                 set offset [expr {$offset + 360.0}]
             }
-        } elseif {$magnitude <= 1.0} {
-            error "loop gain is below one at the lowest frequency $f"
-        } elseif {abs($phase) > 30.0} {
-            error "loop gain phase is $phase degrees at the lowest frequency $f, not near zero"
+        }
+        lappend rows [list $f [cabs $t] $phase]
+        set previous $phase
+    }
+    return $rows
+}
+
+proc measure::phase_margin {loop} {
+    set previous_phase {}
+    set previous_magnitude {}
+    set previous_f {}
+    foreach row [loop_bode $loop] {
+        lassign $row f magnitude phase
+        if {$previous_phase eq {}} {
+            if {$magnitude <= 1.0} {
+                error "loop gain is below one at the lowest frequency $f"
+            } elseif {abs($phase) > 30.0} {
+                error "loop gain phase is $phase degrees at the lowest frequency $f, not near zero"
+            }
         }
         if {$previous_magnitude ne {} && $previous_magnitude > 1.0 && $magnitude <= 1.0} {
             # interpolate on log frequency and log magnitude
