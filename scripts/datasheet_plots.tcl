@@ -203,14 +203,6 @@ proc plots::static_points {errors} {
     return $rows
 }
 
-# Where the down and the up step leave their old levels, found as post::step
-# finds them.
-proc plots::step_starts {times source} {
-    set down [measure::crossing $times $source 0.7999 fall]
-    set up [measure::crossing $times $source 0.3001 rise $down]
-    return [list $down $up]
-}
-
 # Samples from 'before' ahead of t0 to 'after' past it, as {ns value}.
 proc plots::window {times values t0 before after} {
     set rows {}
@@ -464,7 +456,7 @@ proc plots::step_plot {run commit work out} {
         set times [measure::column $table time]
         set source [measure::column $table v(src1)]
         set output [measure::column $table v(out)]
-        set starts [step_starts $times $source]
+        set starts [post::step_starts $times $source]
         foreach start $starts side {down up} {
             set path [write_rows [file join $work step_${corner}_$side.dat] [window $times $output $start 100e-9 900e-9]]
             lappend $side "'$path' using 1:2 with lines lt $type title '$corner'"

@@ -182,14 +182,19 @@ proc post::pretrim {folder} {
     figure error_mv [expr {($out - $in) * 1e3}]
 }
 
+# Where the down and the up step leave their old levels (0.8 and 0.3 V)
+proc post::step_starts {times source} {
+    set down [measure::crossing $times $source 0.7999 fall]
+    set up [measure::crossing $times $source 0.3001 rise $down]
+    return [list $down $up]
+}
+
 proc post::step {folder} {
     set table [measure::read_table [file join $folder step.dat]]
     set times [measure::column $table time]
     set source [measure::column $table v(src1)]
     set out [measure::column $table v(out)]
-    # each step starts where its source leaves the old level
-    set down_start [measure::crossing $times $source 0.7999 fall]
-    set up_start [measure::crossing $times $source 0.3001 rise $down_start]
+    lassign [step_starts $times $source] down_start up_start
     # final value at the end of each 10 us plateau
     set down_final [measure::value_at $times $out [expr {$up_start - 10e-9}]]
     set up_final [measure::value_at $times $out [lindex $times end]]

@@ -184,13 +184,13 @@ proc step_source {{first 0.8} {second 0.3}} {
 
 test step-1 {down step first, then up, each where it leaves its level} -body {
     lassign [step_source] times values
-    lassign [plots::step_starts $times $values] down up
+    lassign [post::step_starts $times $values] down up
     list [format %.4f [expr {$down * 1e6}]] [format %.4f [expr {$up * 1e6}]]
 } -result {10.0000 20.0000}
 
 test step-2 {a source that steps up first fails} -body {
     lassign [step_source 0.3 0.8] times values
-    plots::step_starts $times $values
+    post::step_starts $times $values
 } -returnCodes error -match glob -result {no rise through 0.3001*}
 
 test step-3 {a window in ns from the step} -body {
