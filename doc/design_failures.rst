@@ -375,3 +375,19 @@ Trim sweep too slow at the slow corner (fixed)
    codes for each input, 3 us a code, each read once flat. A DC operating
    point at codes 0, +31 and -31 agreed with it within 1 uV at typical. With
    KLU the staircase takes about 10 minutes at slow.
+
+Operating point of the slow static run found only by the fallback (not fixed)
+   The static run of mismatch seed 2 at slow fails gmin stepping and source
+   stepping at its operating point, where every supply is still at 0 V, and
+   ngspice then finds one with its transient fallback (the whole run of
+   commit 87ac25a; the sign-off logs of the earlier whole runs carry the same
+   note). The run then calibrates and meets its row, but a
+   node may start unsettled. The cause was not looked for yet, and the item
+   is in the pending list.
+
+Tests passed but make test failed
+   With the handover tests added, ``make test`` exited 1 while every test
+   passed. The test runner kept its failure count in a global variable named
+   failed, test bodies run at global level, and one handover test set a
+   variable of that name. The count now has a name that no test uses, and a
+   scratch copy with one failing test still exits 1.

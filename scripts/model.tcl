@@ -60,18 +60,14 @@ proc model::offset {out pin gain} {
 
 # Output at one value of a DC sweep's scale (its first column).
 proc model::at_sweep {table value column} {
-    set scale [column_of $table [lindex [dict keys $table] 0]]
-    set values [column_of $table $column]
+    set scale [measure::column $table [lindex [dict keys $table] 0]]
+    set values [measure::column $table $column]
     foreach x $scale y $values {
         if {abs($x - $value) < 1e-6} {
             return $y
         }
     }
     error "no point at $value in the sweep"
-}
-
-proc model::column_of {table name} {
-    return [measure::column $table $name]
 }
 
 # Trim step from OUT at codes -31 and 31 (a table whose scale is the code),
@@ -88,10 +84,10 @@ proc model::lsb {table gain} {
 
 # Closed-loop -3 dB frequency of out over in, from an AC table.
 proc model::corner_frequency {table out in} {
-    set frequency [column_of $table frequency]
+    set frequency [measure::column $table frequency]
     set gains {}
     foreach name [list $out $in] {
-        lappend gains [column_of $table $name] [column_of $table $name.imag]
+        lappend gains [measure::column $table $name] [measure::column $table $name.imag]
     }
     set ratios {}
     foreach or [lindex $gains 0] oi [lindex $gains 1] ir [lindex $gains 2] ii [lindex $gains 3] {
@@ -118,8 +114,8 @@ proc model::corner_frequency {table out in} {
 # Supply rejection at the lowest frequency and at 1 MHz (dB), and the sign of
 # the DC coupling.
 proc model::rejection {table} {
-    set frequency [column_of $table frequency]
-    set real [lindex [column_of $table v(out)] 0]
+    set frequency [measure::column $table frequency]
+    set real [lindex [measure::column $table v(out)] 0]
     if {$real == 0} {
         error "no supply coupling at [lindex $frequency 0] Hz"
     }
@@ -306,9 +302,7 @@ proc model::write_deck {path title body control {osdi {}}} {
 proc model::run {folder deck} {
     set log [file rootname $deck].log
     set status [catch {exec ngspice -b $deck >& $log} message]
-    set channel [open [file join $folder $log] r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text [file join $folder $log]]
     if {$status} {
         error "ngspice $deck failed ($message), see $log"
     }
@@ -379,8 +373,8 @@ proc model::parameters {folder} {
     dict set parameters vdd_nominal $vdd
 
     set swing [table $folder swing1]
-    set low [lindex [column_of $swing v(out)] 0]
-    set high [lindex [column_of $swing v(out)] end]
+    set low [lindex [measure::column $swing v(out)] 0]
+    set high [lindex [measure::column $swing v(out)] end]
     figure out_low_v $low
     figure out_high_v $high
     dict set parameters out_low $low
@@ -395,8 +389,8 @@ proc model::compare {transistors model names} {
     set first {}
     set second {}
     foreach name $names {
-        set a [column_of [table $transistors $name] v(out)]
-        set b [column_of [table $model $name] v(out)]
+        set a [measure::column [table $transistors $name] v(out)]
+        set b [measure::column [table $model $name] v(out)]
         if {[llength $a] != [llength $b]} {
             error "$name.dat: [llength $a] transistor points against [llength $b] of the model"
         }
@@ -480,8 +474,8 @@ proc model::transfer {folder} {
     foreach k {1 2 3 4} {
         foreach side {transistors model} path [list $transistors $behavioural] {
             set swing [table $path swing$k]
-            set in [column_of $swing v(in$k)]
-            set out [column_of $swing v(out)]
+            set in [measure::column $swing v(in$k)]
+            set out [measure::column $swing v(out)]
             figure ${side}_low${k}_v [lindex $out 0]
             figure ${side}_high${k}_v [lindex $out end]
             set middle [expr {[at_sweep $swing 0.9 v(out)] - [at_sweep $swing 0.9 v(in$k)]}]
@@ -524,7 +518,7 @@ proc model::drift {folder} {
         figure code$k $code
         set sweep [table $second drift$k 34]
         set errors {}
-        foreach out [column_of $sweep v(out)] in [column_of $sweep v(in$k)] {
+        foreach out [measure::column $sweep v(out)] in [measure::column $sweep v(in$k)] {
             lappend errors [expr {$out - $in}]
         }
         set ends {}
