@@ -154,7 +154,7 @@ Results
 -------
 
 Every figure in this section comes from the whole sign-off run of commit
-87ac25a, made by ``.ci/run`` on a clean clone with an empty HOME in 41 minutes
+6a667ab, made by ``.ci/run`` on a clean clone with an empty HOME in 37 minutes
 on eight cores. The transistor figures simulate the extracted layout of
 dhomax_core with every other cell on its schematic, with junction areas and
 estimated wire loads. The model figures come from the

@@ -16,7 +16,7 @@ datasheet.
 Agreement on the static sweep
 -----------------------------
 
-Model bench, one run a corner, in the whole run of commit 87ac25a (the
+Model bench, one run a corner, in the whole run of commit 6a667ab (the
 ``.ci/run`` that the README names), between 3 and 6 minutes a corner. The
 figures equal those of the earlier ``signoff sim`` runs of the bench.
 

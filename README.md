@@ -45,11 +45,11 @@ it rises, so that the trim DACs' bias lines have settled before the first search
 
 ## Results
 
-Figures are from the whole `.ci/run` of commit 87ac25a on a clean clone with an
-empty HOME, on 25 December, which took 41 minutes on eight cores and exited 0
+Figures are from the whole `.ci/run` of commit 6a667ab on a clean clone with an
+empty HOME, on 25 December, which took 37 minutes on eight cores and exited 0
 with `SIGNOFF OPEN dhomax` (only the three slow-corner stops below are open) and
-`SIGNOFF PASS dhomax_core`. For most of that run the machine also carried one or
-two debugging simulations of the slow-corner stop. The figures equal those of the
+`SIGNOFF PASS dhomax_core`. The figures equal those of the whole run of commit
+87ac25a, the first with the latch's clearing device, and those of the
 earlier whole runs of commits 702c95a and 26f1307, before the model, the
 sequencer's checks and the latch's clearing device came in. dhomax_core is drawn (3895 um2,
 doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
