@@ -7,6 +7,7 @@
 * sensors' 5 kOhm.
 
 .include ../../spice/dhomax_analog.spice
+.include clock.spice
 
 .param code1 = 0 code2 = 0 code3 = 0 code4 = 0
 .param vdd_start = {vdd} t_vdd = 1u
@@ -89,9 +90,9 @@ rt4_2 s4_2 t4_2 1k
 rt4_1 s4_1 t4_1 1k
 rt4_0 s4_0 t4_0 1k
 
-* inputs on their pins, comparator off unless a bench sets cmp_level and
-* clock_level to vddl and clock_period to 1u
-.param cmp_level = 0 clock_level = 0 clock_period = 1
+* inputs on their pins, comparator off and clock low unless a bench sets
+* cmp_level and clock_level to vddl
+.param cmp_level = 0 clock_level = 0
 vcal cal 0 0
 vcalsel3 calsel3 0 0
 vcalsel2 calsel2 0 0
@@ -99,7 +100,7 @@ vcalsel1 calsel1 0 0
 vcalsel0 calsel0 0 0
 vcmpen cmp_en 0 {cmp_level}
 vcmpswap cmp_swap 0 0
-vclock clock_source 0 pulse(0 {clock_level} 1u 2n 2n {clock_period / 2 - 2n} {clock_period})
+xclock clock_source 0 bench_clock high={clock_level}
 rclock clock_source clk 100
 
 * protection comparator and ADC channel

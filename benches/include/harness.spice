@@ -7,6 +7,7 @@
 
 .include ../../spice/dhomax_analog.spice
 .include sequencer.spice
+.include clock.spice
 
 * supplies
 vsupply vdd_source 0 pwl(0 0 {t_vdd} {vdd})
@@ -25,7 +26,7 @@ vrefh vrefh_source 0 1.5
 rrefh vrefh_source vrefh 1k
 
 * 1 MHz clock and power-on reset, 2 ns edges, 100 Ohm drivers
-vclock clk_source 0 pulse(0 {vddl} 1u 2n 2n 498n 1u)
+xclock clk_source 0 bench_clock high={vddl}
 rclock clk_source clk 100
 vreset rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} {vddl})
 rreset rst_source rst_n 100

@@ -21,7 +21,8 @@ vrefh vrefh_source 0 1.5
 rrefh vrefh_source vrefh 1k
 
 * 1 MHz clock; RST_N released at t_reset and low again from t_pulse to t_pulse_end
-vclock clk_source 0 pulse(0 {vddl} 1u 2n 2n 498n 1u)
+.include ../include/clock.spice
+xclock clk_source 0 bench_clock high={vddl}
 rclock clk_source clk 100
 vreset rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} {vddl}
 + {t_pulse} {vddl} {t_pulse + 2n} 0 {t_pulse_end} 0 {t_pulse_end + 2n} {vddl})
