@@ -5,10 +5,10 @@
 
 * All four move together at up to 5 mV/us. in1 and in2 sit 2 mV apart at the
 * start and close at 0.02 mV/us, so they cross at 190 us with in1 taking over.
-vsource1 src1 0 pwl(0 1.001 90u 1.001 170u 0.6002 290u 0.899)
-vsource2 src2 0 pwl(0 0.999 90u 0.999 170u 0.5998 290u 0.901)
-vsource3 src3 0 pwl(0 1.060 90u 1.060 170u 0.660 290u 0.960)
-vsource4 src4 0 pwl(0 1.250 90u 1.250 170u 0.850 290u 1.150)
+vsource1 src1 0 pwl(0 0 {t_ref} 1.001 90u 1.001 170u 0.6002 290u 0.899)
+vsource2 src2 0 pwl(0 0 {t_ref} 0.999 90u 0.999 170u 0.5998 290u 0.901)
+vsource3 src3 0 pwl(0 0 {t_ref} 1.060 90u 1.060 170u 0.660 290u 0.960)
+vsource4 src4 0 pwl(0 0 {t_ref} 1.250 90u 1.250 170u 0.850 290u 1.150)
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ for {set winner 0} {$winner < 4} {incr winner} {
 # piecewise-linear source for one input
 proc pwl {points input start hold edge} {
     set first [lindex $points 0 $input]
-    set text "pwl(0 $first"
+    set text "pwl(0 0 {t_ref} $first"
     set time $start
     foreach point $points {
         set value [format %.4f [lindex $point $input]]

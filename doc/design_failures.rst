@@ -156,7 +156,11 @@ Timestep too small at a clock edge
    resistance or capacitance, the trapezoidal method and moving the edges off
    the microsecond grid did not help. d_cosim truncates the step a third of its
    delay past its own time when output comes back late, and with 1 ns that cut
-   was too fine. A 10 ns clock-to-output delay removed it.
+   was too fine. A 10 ns clock-to-output delay removed it. Seen from the lost
+   clock breakpoint found later (the note on rising clock edges below), some
+   of these stops were probably of that kind, and the delay may have helped
+   them only by moving the time points. It stays as a plausible delay for a
+   small standard cell.
 
 Timestep too small again after the trim DAC and bias rework
    With the reworked trim DAC, bias cell and comparator power-down clamps, seven
@@ -168,8 +172,9 @@ Timestep too small again after the trim DAC and bias rework
    breakpoints and the trapezoidal method each still stopped in at least one
    run. Output bridges with 5 ns edges in place of 1 ns ran both the
    typical and the fast function bench through the whole calibration (to
-   85 us). These were single runs at each setting, so the cause is not pinned
-   down, and a stop at another edge remains possible.
+   85 us). Stops at the exact start of a clock edge are the mark of the lost
+   breakpoint below, so the 5 ns edges are kept as realistic output edges,
+   not as the fix.
 
 Timestep too small in most calibrating runs of a whole sign-off (partly fixed)
    The first whole `signoff run` on the first cells (commit 4cf5c9e,
@@ -178,7 +183,7 @@ Timestep too small in most calibrating runs of a whole sign-off (partly fixed)
    stops fell at 35 to 68 us, on the first step after the breakpoint where a
    rising clock edge starts, and at 823.5 us in the supply ramp.
 
-   We found the causes in a debugging deck that replays the sequencer's
+   We looked for the cause in a debugging deck that replays the sequencer's
    recorded outputs as PWL sources, so that no XSPICE device hides the
    blamed node. With reltol 1e-3 it stopped at 19.1 us. With the supplies
    driven straight from their sources the blame moved from vdd to vddl and
@@ -225,6 +230,10 @@ Timestep too small in most calibrating runs of a whole sign-off (partly fixed)
      capacitor also ran through at those five ramp lengths, so only one
      stopping case of six was seen.
 
+   These four were nodes that a designer would not leave undefined, and their
+   fixes stay. The stops themselves, at the start of rising clock edges, had
+   the cause given in the note on rising clock edges below.
+
    Two facts about the runs matter when reading such results. First, a run
    with d_cosim is not exactly repeatable. The same static deck, unchanged,
    stopped at 40.0005 us once and at 35.000 us twice, so a single run that
@@ -240,68 +249,93 @@ A clock toggling VDD-side gates after calibration
    the function bench, besides the switching noise next to the selector. The
    clock is now gated on VDDL ahead of its level shifter, in dhomax_clockgate.
 
-Timestep too small at the slow corner and at one typical edge (not fixed)
-   With the fixes above, the calibrating runs still stopped at rising clock
-   edges at slow: in a `.ci/run` of commit b63e423, stopped before its end,
-   function at 40 us, static at 57 and 37 us (seeds 1 and 2) and tie at 40 us,
-   all during the first input's searches. A function run at typical on the
-   older sequencer timing stopped at 52.000 us, and a replay of its sequencer outputs without any
-   XSPICE device stopped there too, with vdd blamed, and also with 40 Newton
-   iterations a step. So that stop is in the analog solution, and it is not a
-   matter of too few iterations.
+Timestep too small at the start of rising clock edges (fixed)
+   The calibrating runs at slow stopped with 'timestep too small' at the
+   start of a rising clock edge, in every whole run up to commit 6a667ab:
+   function at 47 us, static seed 1 at 54 us and tie at 42 us, and earlier
+   runs at typical and fast too. The last step tried was always 1.25e-19 s.
 
-   The saved state at 52.000 us showed every comparator node settled and
-   defined. The trim DAC under search had its steering PMOS switches passing
-   VREFL with their n-wells on VDD, some 1.9 V of back bias, so PSUM and the
-   unit drains sat 0.4 to 0.6 V above M, held by switches near their
-   threshold. Those switches now sit in wells on their own sources (commit
-   a6b86a7). With that change the slow static run of seed 2 ran past its stop
-   at 37 us, but the slow function, static seed 1 and tie runs still stopped,
-   at 47, 54 and 42 us.
+   The cause is in ngspice 45, in two parts that act together.
 
-   We then recorded the slow function run's sequencer outputs and replayed
-   them at slow with no XSPICE device. The replay stopped at 47.000 us too,
-   with vdd blamed, so this stop is also in the analog solution. The state
-   saved up to the stop was settled: 0.1 mA from VDD, the latch decided and
-   every node within the rails. The stop did not follow one cell. With VDD
-   driven straight from its source, in place of through the bench's 1 Ohm,
-   the replay ran through, and it also ran through with only the comparator,
-   only the core, or only the bias cell, the multiplexers and their level
-   shifters moved onto a second, ideal VDD. With only the four trim DACs
-   moved it still stopped. A stop that any of three unrelated changes
-   removes has not been located, so none of these is taken as a fix. The
-   solver is not the cause either: with Sparse 1.3 in place of KLU the slow
-   function run stopped at the same 47.000 us, after 30 minutes in place of
-   3, while at typical Sparse ran the whole function bench to the same
-   figures as KLU (-0.18 to 0.66 mV, 77 cycles) in about the same time. The
-   cause of the slow-corner stops is open, and the rows that these runs
-   judge stay in signoff/pending. These replays were debugging decks of the
-   schematic cells with the extracted core, outside the project.
+   * The PULSE source loses a breakpoint. A settled run steps 100 ns at a
+     time, and at slow an accepted time point fell exactly one ulp before a
+     clock period, 4.699999999999999e-05 s in the function run. There the
+     source asks for a breakpoint at the present time, which ngspice ignores,
+     and never asks for the end of the rise at 47.002 us. The step after a
+     breakpoint is a tenth of the last one, so ngspice tried one 10 ns step
+     across the whole 2 ns edge.
+   * Newton diverged on that step, first in the comparator's clock level
+     shifter and the StrongARM latch (a gate at -3.5 V, then -25 V, then
+     1e5 V), until the whole solution was NaN. ngspice 45 restores nothing
+     before a retry, and the OSDI models are evaluated at the last iterate,
+     so every shorter retry started from the NaN until the step fell below
+     its minimum.
 
-   The whole run of commit 87ac25a, with the latch's clearing device, stopped
-   at the same 47, 54 and 42 us, and a replay of the slow function run on its
-   cells stopped at 47.000 us with vdd blamed, as before. Every stop so far
-   lies at the start of a rising clock edge, and the last step tried is
-   always 1.25e-19 s, so Newton fails from the settled state for every step
-   that ngspice tries. We tested three causes on that replay, one run each.
-   A 1 pS shunt from every node to ground (rshunt), which would define any
-   node left floating, still stopped at 47.000 us. A stiff thermal node in
-   the kit's poly resistors (their r3_cmc model keeps one on about 1e-10 S
-   with self-heating off) was not it either: a copy of the models with that
-   conductance raised to 1 mS still stopped there. Nor was the Newton
-   tolerance: with reltol at 1e-5 the replay stopped at 47.000 us too. What
-   moves the stop is any change of where the time points fall. A breakpoint
-   of an unconnected source at 46.95 us, or the clock 0.25 ns later, let the
-   replay past 47 us, and it stopped at the rising edge at 52 us instead.
-   With ngspice's debug output on (set ngdebug), the linear solution comes out
-   NaN at some Newton iterations, with vdd the first node reported, both in
-   the replay that stops and in the same replay ended at 46.99 us, which
-   runs through. So a NaN solution also occurs at points that ngspice gets
-   past by cutting the step, and at the start of some rising edges it never
-   does. Whether a device model returns NaN there, and which one, is not
-   found. Integration order 1 throughout (maxord=1) stopped at 47.000 us too. These were
-   debugging decks outside the project, schematic cells with the extracted
-   core.
+   A debugging wrapper around the kit's OSDI libraries, outside the project,
+   logged every model evaluation and the largest Newton updates near the
+   stops. In 36 million transient evaluations of the fixed runs, no model
+   returned a non-finite value from a finite bias.
+
+   Every clock of the benches is now a PWL source with each corner listed
+   (k us, k us + 2 ns, k.5 us, k.5 us + 2 ns), the same waveform as before,
+   typed out by benches/include/clock.tcl. A PWL source always asks for its
+   next corner, so the end of every rise stays a breakpoint. The runs that
+   show it are those of the whole run named in the README, in which every
+   calibrating run at every corner and seed got through.
+
+   Some of the earlier attempts found real faults, and their fixes stay: the
+   level shifters' undershoot, the latch nodes left on leakage, the
+   preamplifier's cut-off drain and the BIAS_OK detector's bare node (the
+   note above), and the trim DAC's steering switches, which passed VREFL with
+   1.9 V of back bias and held PSUM and the unit drains on switches near
+   their threshold, now in wells on their own sources (commit a6b86a7).
+
+   The later attempts were on the wrong track. A replay of the sequencer's
+   outputs without XSPICE, cells moved onto an ideal VDD, Sparse 1.3 in place
+   of KLU, a 1 pS shunt on every node, a stiff thermal node in the poly
+   resistors, reltol 1e-5 and integration order 1 each look for a node or a
+   tolerance that fails, and none of them touches the lost breakpoint or the
+   restart from NaN. A breakpoint of an unrelated source at 46.95 us, or the
+   clock 0.25 ns later, seemed to move the stop from 47 to 52 us only because
+   it changed where the 100 ns steps fell, and so which period start one of
+   them missed by one ulp. The NaN linear solutions seen with ngspice's debug
+   output were the divergence itself. Those replays were debugging decks of
+   the schematic cells with the extracted core, outside the project.
+
+Operating point at zero supply (fixed)
+   The static run of mismatch seed 2 at slow failed gmin and source stepping
+   at its operating point and was found only by ngspice's transient fallback
+   (whole runs of commits 702c95a to 6a667ab). At t = 0 every supply was at
+   0 V, while the bench drove 10 uA of IBIAS, 0.9 and 1.5 V on the references
+   and the sensors' levels into the macro. The pins' junctions were then
+   forward-biased into wells at 0 V, and every node of the macro hung on
+   junctions and leakage.
+
+   IBIAS alone coming up with VDD made it worse: the function, tie and
+   seed-2 static runs at slow then failed gmin and source stepping, the
+   seed-1 run needed gmin stepping, and an
+   operating point alone of the function deck failed the transient fallback
+   too (`signoff sim` at slow and a copy of its deck, schematic cells with the
+   extracted core). The 10 uA had happened to define the bias nodes. With
+   IBIAS, both references and the four sensors all coming up with VDD, the
+   bench starts from 0 V everywhere, and the operating point of all four slow
+   runs converged at once, without gmin stepping.
+
+   They come up as a reference on VDD would, in regulation once VDD passes
+   2 V (t_ref, 13.3 us into the 20 us ramp at slow). A first version let them
+   rise linearly to the end of the VDD ramp, and the static run of seed 1 at
+   slow then stopped with 'timestep too small' at 18.63 us, with VDD at
+   2.79 V and IBIAS at 93 % of its value. A copy of that deck that saved the
+   BIAS_OK detector's nodes showed S1 at 1.03 V and rising, and S1B starting
+   to fall, so the step that failed crossed the detector's regenerative snap
+   (the note on the detector's node S1 above). Why Newton diverged there was
+   not found, and the detector's snap with IBIAS still rising stays in the
+   pending list (bias_ok_snap_with_rising_ibias). With the bias in regulation
+   before the snap, as in every whole run before, the first 30 us of the slow
+   function run and of both slow static runs went through, BIAS_OK rising at
+   2.85 V on the 20 us ramp. The supply bench still starts with IBIAS and the
+   references on while VDD is at 0 V, since it models a late VDD beside an
+   early reference.
 
 Pretrim operating points that do not converge (fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch
@@ -363,9 +397,10 @@ Twenty Newton iterations a time point with KLU (fixed in the fixed-input benches
    the slow function run stopped at 20.0 us in the same way. Ending the ramp
    at 19.7 us moved the stop to 19.78 us. With the detector replaced by a
    copy of VDDL the run went on to 23.0 us and stopped at a rising clock edge
-   with vdd blamed, like the slow-corner stops above. So the accurate solver
-   shows these stops sooner, at typical too, and they are part of the open
-   item above.
+   with vdd blamed, like the slow-corner stops above, whose cause was the
+   lost clock breakpoint. The stop at 20.006 us, at the end of the supply
+   ramp, was not looked at again once the clock was a PWL source, and the
+   calibrating benches keep KLU's default pivot threshold.
 
 Trim sweep too slow at the slow corner (fixed)
    The trim bench was a DC sweep of every code, and each code flips the level
@@ -375,15 +410,6 @@ Trim sweep too slow at the slow corner (fixed)
    codes for each input, 3 us a code, each read once flat. A DC operating
    point at codes 0, +31 and -31 agreed with it within 1 uV at typical. With
    KLU the staircase takes about 10 minutes at slow.
-
-Operating point of the slow static run found only by the fallback (not fixed)
-   The static run of mismatch seed 2 at slow fails gmin stepping and source
-   stepping at its operating point, where every supply is still at 0 V, and
-   ngspice then finds one with its transient fallback (the whole run of
-   commit 87ac25a; the sign-off logs of the earlier whole runs carry the same
-   note). The run then calibrates and meets its row, but a
-   node may start unsettled. The cause was not looked for yet, and the item
-   is in the pending list.
 
 Tests passed but make test failed
    With the handover tests added, ``make test`` exited 1 while every test

@@ -4,10 +4,18 @@
 * released at t_reset; the sequencer then waits for BIAS_OK. Each bench sets
 * those three parameters and drives src1..src4, which reach the pins through the
 * sensors' 5 kOhm.
+*
+* The bias current, the references and the sensors come up with VDD and are
+* in regulation from t_ref, where VDD passes 2 V, so that the bench starts from
+* 0 V everywhere. Driven into a macro with no supply they forward-bias its
+* wells, and that operating point failed gmin and source stepping at the slow
+* corner. Each bench's sensors use t_ref too.
 
 .include ../../spice/dhomax_analog.spice
 .include sequencer.spice
 .include clock.spice
+
+.param t_ref = {t_vdd * 2 / vdd}
 
 * supplies
 vsupply vdd_source 0 pwl(0 0 {t_vdd} {vdd})
@@ -16,13 +24,13 @@ vsupplyl vddl_source 0 pwl(0 0 {t_vddl} {vddl})
 rsupplyl vddl_source vddl 1
 
 * bias current from the chip's reference, 10 MOhm output resistance
-ibias vdd ibias 10u
+ibias vdd ibias pwl(0 0 {t_ref} 10u)
 rbias vdd ibias 10meg
 
 * references through their drivers' output resistance
-vrefl vrefl_source 0 0.9
+vrefl vrefl_source 0 pwl(0 0 {t_ref} 0.9)
 rrefl vrefl_source vrefl 1k
-vrefh vrefh_source 0 1.5
+vrefh vrefh_source 0 pwl(0 0 {t_ref} 1.5)
 rrefh vrefh_source vrefh 1k
 
 * 1 MHz clock and power-on reset, 2 ns edges, 100 Ohm drivers

@@ -10,8 +10,9 @@ rsupply vdd_source vdd 1
 vsupplyl vddl_source 0 pwl(0 0 {t_vddl} {vddl})
 rsupplyl vddl_source vddl 1
 
-* bias current, off from t_bias_off to t_bias_on
-ibias vdd ibias pwl(0 10u {t_bias_off} 10u {t_bias_off + 100n} 0 {t_bias_on} 0 {t_bias_on + 100n} 10u)
+* bias current, up with VDD and in regulation once VDD passes 2 V, off from
+* t_bias_off to t_bias_on
+ibias vdd ibias pwl(0 0 {t_vdd * 2 / vdd} 10u {t_bias_off} 10u {t_bias_off + 100n} 0 {t_bias_on} 0 {t_bias_on + 100n} 10u)
 rbias vdd ibias 10meg
 
 * references through their drivers' output resistance
