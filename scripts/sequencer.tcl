@@ -17,14 +17,27 @@ namespace eval sequencer {
     variable step 50e-9
 
     # BIAS_OK is taken away and RST_N pulsed while the second input is under
-    # search, which runs from about 43 to 58 us.
-    variable disturbance_start 50e-6
+    # trim, from 40 to 54 us. The disturbance starts a quarter period after a
+    # rising clock edge, because an RST_N release on the edge is a recovery
+    # race, and the clocks counted from it would depend on rounding.
+    variable disturbance_start 50.25e-6
     variable bias_off_time 5e-6
     variable reset_low_time 2e-6
 
     # A restart must drop CAL within this time of the disturbance: two clocks
     # for the BIAS_OK synchroniser and one for the state register.
     variable restart_delay 4e-6
+
+    # clocks counted at rising edges: the wait before CAL (two to synchronise
+    # BIAS_OK, eight for the bias lines), the clearing of the trims after a
+    # disturbance, and CAL_DONE after CAL
+    variable wait_clocks 10
+    variable clear_clocks 3
+    variable done_clocks 2
+
+    # pins are read this long after a clock edge, once the sequencer's outputs
+    # have crossed their bridges
+    variable read_delay 0.25e-6
 
     variable columns {
         v(clk) v(rst_n) v(bias_ok) v(cal) v(cal_done)
@@ -116,6 +129,67 @@ proc sequencer::edges {table column direction {from {}} {to {}}} {
     return [measure::crossings $times [measure::column $table $column] [expr {$vddl / 2}] $direction $from $to]
 }
 
+# Rising clock edges after time from, up to and including time to.
+proc sequencer::clocks {table from to} {
+    return [llength [edges $table v(clk) rise $from $to]]
+}
+
+# Time of the nth rising clock edge after time t.
+proc sequencer::clock_edge {table t n} {
+    set edge [lindex [edges $table v(clk) rise $t] [expr {$n - 1}]]
+    if {$edge eq {}} {
+        error "fewer than $n rising clock edges after $t"
+    }
+    return $edge
+}
+
+# Trim pins that are high at time t.
+proc sequencer::high_pins {table t} {
+    variable vddl
+    set times [measure::column $table time]
+    set high {}
+    foreach input {1 2 3 4} {
+        foreach bit {5 4 3 2 1 0} {
+            set pin v(t${input}_$bit)
+            if {[measure::bit_at $times [measure::column $table $pin] $t $vddl]} {
+                lappend high $pin
+            }
+        }
+    }
+    return $high
+}
+
+# Clocks before each rise of CAL, counted from the later rise of RST_N and
+# BIAS_OK ahead of it.
+proc sequencer::start_waits {table} {
+    set waits {}
+    foreach start [edges $table v(cal) rise] {
+        set ready {}
+        foreach column {v(rst_n) v(bias_ok)} {
+            set rises [edges $table $column rise {} $start]
+            if {$rises eq {}} {
+                error "CAL rises at $start before $column has risen"
+            }
+            lappend ready [lindex $rises end]
+        }
+        lappend waits [clocks $table [tcl::mathfunc::max {*}$ready] $start]
+    }
+    return $waits
+}
+
+# Clocks from the last fall of CAL to the first rise of CAL_DONE.
+proc sequencer::done_wait {table} {
+    set done [lindex [edges $table v(cal_done) rise] 0]
+    if {$done eq {}} {
+        error "CAL_DONE never rises"
+    }
+    set falls [edges $table v(cal) fall {} $done]
+    if {$falls eq {}} {
+        error "CAL_DONE rises with no fall of CAL before it"
+    }
+    return [clocks $table [lindex $falls end] $done]
+}
+
 # Rising clock edges from the first RST_N release up to the first rise of
 # CAL_DONE after it.
 proc sequencer::cycles {table} {
@@ -134,6 +208,10 @@ proc sequencer::cycles {table} {
 proc sequencer::check {case table} {
     variable vddl
     variable restart_delay
+    variable wait_clocks
+    variable clear_clocks
+    variable done_clocks
+    variable read_delay
     set failures {}
     set times [measure::column $table time]
     set end [lindex $times end]
@@ -158,6 +236,24 @@ proc sequencer::check {case table} {
         lappend failures "CAL is high at the end"
     }
 
+    # wait before each start, and CAL_DONE after CAL
+    if {[catch {start_waits $table} waits]} {
+        lappend failures $waits
+    } else {
+        foreach wait $waits {
+            if {$wait < $wait_clocks} {
+                lappend failures "CAL rises $wait clocks after RST_N and BIAS_OK are high, not $wait_clocks or more"
+            }
+        }
+    }
+    if {[llength $done_rises] == 1} {
+        if {[catch {done_wait $table} wait]} {
+            lappend failures $wait
+        } elseif {$wait != $done_clocks} {
+            lappend failures "CAL_DONE rises $wait clocks after CAL falls, not $done_clocks"
+        }
+    }
+
     if {$disturbance ne "none"} {
         set column [dict get {bias v(bias_ok) reset v(rst_n)} $disturbance]
         set start [lindex $cal_rises 0]
@@ -174,6 +270,14 @@ proc sequencer::check {case table} {
             set cal_fall [lindex [edges $table v(cal) fall $fall] 0]
             if {$cal_fall eq {} || $cal_fall > $fall + $restart_delay} {
                 lappend failures "CAL stays high after $column falls"
+            }
+            if {[high_pins $table $fall] eq {}} {
+                lappend failures "every trim pin is low when $column falls, so their clearing is not seen"
+            }
+            set read [expr {[clock_edge $table $fall $clear_clocks] + $read_delay}]
+            set left [high_pins $table $read]
+            if {$left ne {}} {
+                lappend failures "[join $left {, }] high $clear_clocks clocks after $column falls"
             }
             set back [lindex [edges $table $column rise $fall] 0]
             set restart {}

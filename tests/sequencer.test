@@ -22,12 +22,13 @@ proc within {t intervals} {
 }
 
 # Waveforms on a 0.1 us grid, 1.2 V logic: a 1 MHz clock rising at whole
-# microseconds, and the other signals high over the given intervals. The trim
-# pins hold the codes from the end of calibration (or zero before).
+# microseconds (crossing half VDDL 50 ns before), and the other signals high
+# over the given intervals. The trim pins hold the codes from the end of
+# calibration, zero before, except over the intervals {from to codes} of held.
 proc waveform {args} {
     set options [dict merge {
-        reset {{8.2e-6 1}} bias {{17e-6 1}} cal {{26.3e-6 84.3e-6}} done {{84.7e-6 1}}
-        codes {3 -5 7 -1} end 150e-6 level {}
+        reset {{8.2e-6 1}} bias {{16.4e-6 1}} cal {{26.3e-6 82.7e-6}} done {{84.7e-6 1}}
+        codes {3 -5 7 -1} held {} end 150e-6 level {}
     } $args]
     set vddl 1.2
     set names {time v(clk) v(rst_n) v(bias_ok) v(cal) v(cal_done)}
@@ -50,10 +51,17 @@ proc waveform {args} {
         foreach {name key} {v(rst_n) reset v(bias_ok) bias v(cal) cal v(cal_done) done} {
             dict lappend table $name [expr {[within $t [dict get $options $key]] ? $vddl : 0.0}]
         }
-        foreach input {1 2 3 4} code [dict get $options codes] {
-            if {$codes_from eq {} || $t < $codes_from} {
-                set code 0
+        set shown [dict get $options codes]
+        if {$codes_from eq {} || $t < $codes_from} {
+            set shown {0 0 0 0}
+        }
+        foreach interval [dict get $options held] {
+            lassign $interval from to codes
+            if {$t >= $from && $t < $to} {
+                set shown $codes
             }
+        }
+        foreach input {1 2 3 4} code $shown {
             set magnitude [expr {abs($code)}]
             dict lappend table v(t${input}_5) [expr {$code < 0 ? $vddl : 0.0}]
             foreach bit {4 3 2 1 0} {
@@ -164,7 +172,88 @@ test cycles-4 {RST_N that is never released fails} -body {
     sequencer::cycles [waveform reset {}]
 } -returnCodes error -result {RST_N is never released}
 
+# ---- clock counts
+
+test clocks-1 {rising edges after one time, up to and including another} -body {
+    set table [waveform]
+    list [sequencer::clocks $table 8.15e-6 84.65e-6] [sequencer::clocks $table 9.5e-6 10.95e-6] \
+        [sequencer::clocks $table 10.95e-6 11.5e-6]
+} -result {76 2 0}
+
+test clock-edge-1 {the third rising edge after a time} -body {
+    format %.2f [expr {[sequencer::clock_edge [waveform] 50.25e-6 3] * 1e6}]
+} -result 52.95
+
+test clock-edge-2 {too few edges left fails} -body {
+    sequencer::clock_edge [waveform end 52e-6] 50.25e-6 3
+} -returnCodes error -result {fewer than 3 rising clock edges after 50.25e-6}
+
+test clock-edge-3 {no clock column fails} -body {
+    set table [waveform]
+    dict unset table v(clk)
+    sequencer::clock_edge $table 50.25e-6 3
+} -returnCodes error -match glob -result {no column v(clk)*}
+
+test high-pins-1 {pins high at a time, sign bits included} -body {
+    set table [waveform codes {3 -5 0 -16}]
+    list [sequencer::high_pins $table 100e-6] [sequencer::high_pins $table 50e-6]
+} -result {{v(t1_1) v(t1_0) v(t2_5) v(t2_2) v(t2_0) v(t4_5) v(t4_4)} {}}
+
+test high-pins-2 {a pin between the logic levels fails} -body {
+    sequencer::high_pins [waveform level 0.6] 150e-6
+} -returnCodes error -match glob -result {logic level * is neither 0 nor 1 *}
+
+# BIAS_OK crosses at 16.35 us and CAL at 26.25 us, with edges at 16.95 to
+# 25.95 us between them.
+test start-waits-1 {clocks from BIAS_OK to CAL} -body {
+    sequencer::start_waits [waveform]
+} -result 10
+
+test start-waits-2 {each start counted from the later of RST_N and BIAS_OK} -body {
+    list [sequencer::start_waits [waveform reset {{8.15e-6 50.25e-6} {52.25e-6 1}} \
+        cal {{26.25e-6 50.35e-6} {62.25e-6 118.65e-6}}]] \
+        [sequencer::start_waits [waveform bias {{16.35e-6 50.25e-6} {55.05e-6 1}} \
+        cal {{26.25e-6 52.25e-6} {58.25e-6 114.65e-6}}]] \
+        [sequencer::start_waits [waveform reset {{20.35e-6 1}}]]
+} -result {{10 10} {10 3} 6}
+
+test start-waits-3 {CAL before BIAS_OK fails} -body {
+    sequencer::start_waits [waveform bias {{30.35e-6 1}}]
+} -returnCodes error -result {CAL rises at 2.625e-5 before v(bias_ok) has risen}
+
+test start-waits-4 {no BIAS_OK column fails} -body {
+    set table [waveform]
+    dict unset table v(bias_ok)
+    sequencer::start_waits $table
+} -returnCodes error -match glob -result {no column v(bias_ok)*}
+
+test done-wait-1 {clocks from the last fall of CAL to CAL_DONE} -body {
+    list [sequencer::done_wait [waveform]] [sequencer::done_wait [waveform cal {{26.25e-6 83.65e-6}}]] \
+        [sequencer::done_wait [waveform cal {{26.25e-6 40.25e-6} {45.25e-6 81.65e-6}}]]
+} -result {2 1 3}
+
+test done-wait-2 {CAL_DONE with no fall of CAL before it fails} -body {
+    sequencer::done_wait [waveform cal {{26.25e-6 90.05e-6}}]
+} -returnCodes error -result {CAL_DONE rises with no fall of CAL before it}
+
+test done-wait-3 {CAL_DONE that never rises fails} -body {
+    sequencer::done_wait [waveform done {}]
+} -returnCodes error -result {CAL_DONE never rises}
+
 # ---- checks of one case
+
+# Restarts as the sequencer makes them: trim 1 set and input 2 under search
+# when the disturbance comes at 50.25 us, the trims clear at the third edge
+# after a fall of BIAS_OK or at once on RST_N, and CAL rises ten clocks after
+# the later rise of RST_N and BIAS_OK.
+set bias_restart {
+    bias {{16.35e-6 50.25e-6} {55.05e-6 1}} cal {{26.25e-6 52.25e-6} {65.25e-6 121.65e-6}} done {{123.65e-6 1}}
+    held {{40.25e-6 53.05e-6 {3 -2 0 0}}}
+}
+set reset_restart {
+    reset {{8.15e-6 50.25e-6} {52.25e-6 1}} cal {{26.25e-6 50.35e-6} {62.25e-6 118.65e-6}} done {{120.65e-6 1}}
+    held {{40.25e-6 50.35e-6 {3 -2 0 0}}}
+}
 
 test check-1 {a clean nominal run passes} -body {
     sequencer::check [named_case nominal] [waveform]
@@ -179,31 +268,59 @@ test check-3 {no CAL_DONE is caught} -body {
 } -match glob -result {{CAL_DONE rises 0 times, not once} {CAL_DONE is low at the end}*}
 
 test check-4 {a second calibration in a nominal run is caught} -body {
-    sequencer::check [named_case nominal] [waveform cal {{26.3e-6 40e-6} {45e-6 84.3e-6}}]
+    sequencer::check [named_case nominal] [waveform cal {{26.3e-6 40e-6} {45e-6 82.7e-6}}]
 } -result {{CAL rises 2 times, not 1}}
 
 test check-5 {a restart after BIAS_OK falls passes} -body {
-    sequencer::check [named_case bias_restart] \
-        [waveform bias {{17e-6 50e-6} {55.1e-6 1}} cal {{26.3e-6 52.3e-6} {67.3e-6 125.3e-6}} done {{125.7e-6 1}}]
+    sequencer::check [named_case bias_restart] [waveform {*}$bias_restart]
 } -result {}
 
 test check-6 {calibration that carries on through a BIAS_OK fall is caught} -body {
-    sequencer::check [named_case bias_restart] [waveform bias {{17e-6 50e-6} {55.1e-6 1}}]
+    sequencer::check [named_case bias_restart] \
+        [waveform bias {{16.35e-6 50.25e-6} {55.05e-6 1}} held {{40.25e-6 53.05e-6 {3 -2 0 0}}}]
 } -result {{CAL rises 1 times, not 2} {CAL stays high after v(bias_ok) falls} {no restart after v(bias_ok) returns}}
 
 test check-7 {a restart after an RST_N pulse passes} -body {
-    sequencer::check [named_case reset_restart] \
-        [waveform reset {{8.2e-6 50e-6} {52.1e-6 1}} cal {{26.3e-6 50.2e-6} {64.3e-6 122.3e-6}} done {{122.7e-6 1}}]
+    sequencer::check [named_case reset_restart] [waveform {*}$reset_restart]
 } -result {}
 
 test check-8 {a disturbance that misses the calibration is caught} -body {
-    sequencer::check [named_case reset_restart] [waveform reset {{8.2e-6 100e-6} {102.1e-6 1}}]
-} -result {{CAL rises 1 times, not 2} {v(rst_n) falls after calibration ended} {CAL stays high after v(rst_n) falls} {no restart after v(rst_n) returns}}
+    sequencer::check [named_case reset_restart] [waveform reset {{8.15e-6 100.25e-6} {102.25e-6 1}}]
+} -result {{CAL rises 1 times, not 2} {v(rst_n) falls after calibration ended} {CAL stays high after v(rst_n) falls} {v(t1_1), v(t1_0), v(t2_5), v(t2_2), v(t2_0), v(t3_2), v(t3_1), v(t3_0), v(t4_5), v(t4_0) high 3 clocks after v(rst_n) falls} {no restart after v(rst_n) returns}}
 
 test check-9 {CAL_DONE before the restart is caught} -body {
-    sequencer::check [named_case reset_restart] \
-        [waveform reset {{8.2e-6 50e-6} {52.1e-6 1}} cal {{26.3e-6 50.2e-6} {64.3e-6 122.3e-6}} done {{40.7e-6 1}}]
+    sequencer::check [named_case reset_restart] [waveform {*}$reset_restart done {{40.7e-6 1}}]
 } -match glob -result {{CAL_DONE rises before the last calibration starts}*}
+
+test check-10 {CAL three clocks after BIAS_OK is caught, at the first start or the restart} -body {
+    list [sequencer::check [named_case nominal] [waveform cal {{19.25e-6 82.65e-6}}]] \
+        [sequencer::check [named_case bias_restart] [waveform {*}$bias_restart cal {{19.25e-6 52.25e-6} {65.25e-6 121.65e-6}}]] \
+        [sequencer::check [named_case bias_restart] [waveform {*}$bias_restart cal {{26.25e-6 52.25e-6} {58.25e-6 121.65e-6}}]]
+} -result [lrepeat 3 {{CAL rises 3 clocks after RST_N and BIAS_OK are high, not 10 or more}}]
+
+test check-11 {CAL before BIAS_OK rises is caught} -body {
+    sequencer::check [named_case nominal] [waveform bias {{30.35e-6 1}}]
+} -result {{CAL rises at 2.625e-5 before v(bias_ok) has risen}}
+
+test check-12 {CAL_DONE one or three clocks after CAL falls is caught} -body {
+    list [sequencer::check [named_case nominal] [waveform cal {{26.25e-6 83.65e-6}}]] \
+        [sequencer::check [named_case nominal] [waveform cal {{26.25e-6 81.65e-6}}]]
+} -result {{{CAL_DONE rises 1 clocks after CAL falls, not 2}} {{CAL_DONE rises 3 clocks after CAL falls, not 2}}}
+
+test check-13 {trims left set after BIAS_OK falls or RST_N pulses are caught} -body {
+    list [sequencer::check [named_case bias_restart] [waveform {*}$bias_restart held {{40.25e-6 65.25e-6 {3 -2 0 0}}}]] \
+        [sequencer::check [named_case reset_restart] [waveform {*}$reset_restart held {{40.25e-6 53.25e-6 {0 0 0 -1}}}]]
+} -result {{{v(t1_1), v(t1_0), v(t2_5), v(t2_1) high 3 clocks after v(bias_ok) falls}} {{v(t4_5), v(t4_0) high 3 clocks after v(rst_n) falls}}}
+
+test check-14 {trims already zero before the disturbance are caught} -body {
+    sequencer::check [named_case bias_restart] [waveform {*}$bias_restart held {}]
+} -result {{every trim pin is low when v(bias_ok) falls, so their clearing is not seen}}
+
+test check-15 {a run without its clock fails} -body {
+    set table [waveform {*}$bias_restart]
+    dict unset table v(clk)
+    sequencer::check [named_case bias_restart] $table
+} -returnCodes error -match glob -result {no column v(clk)*}
 
 # ---- decks
 
@@ -215,7 +332,7 @@ test deck-1 {offsets are the negated trims in volts, with the case's disturbance
     set text [read $channel]
     close $channel
     list [regexp {offset1 = -0\.00231 offset2 = 0\.00322 offset3 = -0\.00504 offset4 = 0\.000525} $text] \
-        [regexp {t_bias_off = 5e-05 t_bias_on = 5.5e-05} $text] [regexp {t_pulse = 0.0003 } $text] \
+        [regexp {t_bias_off = 5.025e-05 t_bias_on = 5.525e-05} $text] [regexp {t_pulse = 0.0003 } $text] \
         [regexp {cmp_offset = 0 lsb = 0.0007} $text] [regexp {pre_osdi /project/model.osdi} $text]
 } -result {1 1 1 1 1}
 
