@@ -360,17 +360,40 @@ proc sequencer::deck {case folder root model} {
     return $path
 }
 
-# The d_cosim subcircuit with the project's root in place of $ROOT, as the
-# sign-off decks get it.
+# The d_cosim subcircuit, its compiled sequencer reached through a link in the
+# run folder. ngspice lowercases the paths in a model's parameters, so
+# sim_args names the link by a lowercase path relative to the run folder, as
+# the sign-off decks do, and a project under a folder with capitals still
+# loads its sequencer.
 proc sequencer::cosim_subcircuit {folder root} {
     set source [file join $root benches include sequencer.spice]
     set text [measure::read_text $source]
-    if {[string first {$ROOT} $text] < 0} {
-        error "$source has no \$ROOT to fill in"
+    set pattern {sim_args=\["\$ROOT/([^"]+)"\]}
+    if {![regexp $pattern $text -> path]} {
+        error "$source has no sim_args under \$ROOT to fill in"
     }
+    set target [file join $root $path]
+    if {![file readable $target]} {
+        error "no $target: build it first"
+    }
+    set link [string tolower [file tail $path]]
+    file delete [file join $folder $link]
+    file link -symbolic [file join $folder $link] $target
     set channel [open [file join $folder sequencer.spice] w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    puts -nonewline $channel [regsub $pattern $text "sim_args=\[\"./$link\"\]"]
     close $channel
+}
+
+# First line of an ngspice log that shows a failed run. Icarus that cannot
+# open its file leaves d_cosim with no ports, which ngspice only warns about,
+# and the run then goes on with the sequencer's outputs stuck low.
+proc sequencer::log_error {text} {
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown|unable to open|mismatched xspice} $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
 }
 
 proc sequencer::simulate {case folder root model} {
@@ -386,10 +409,9 @@ proc sequencer::simulate {case folder root model} {
     if {$code} {
         error "case $name: ngspice failed ($message), see $log"
     }
-    foreach line [split [measure::read_text $log] "\n"] {
-        if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown} $line]} {
-            error "case $name: $line (see $log)"
-        }
+    set line [log_error [measure::read_text $log]]
+    if {$line ne {}} {
+        error "case $name: $line (see $log)"
     }
     set table [measure::read_table [file join $folder $name.dat]]
     set times [measure::column $table time]
@@ -404,7 +426,9 @@ proc sequencer::figure {name value} {
     puts $output "$name = $value"
 }
 
-proc sequencer::run {folder root} {
+# Runs the cases named (every case by default), prints the figures and
+# returns them with each case's codes.
+proc sequencer::run {folder root {names {}}} {
     variable messages
     variable vddl
     set model [file join $root build model dhomax.osdi]
@@ -419,12 +443,16 @@ proc sequencer::run {folder root} {
 
     set failures 0
     set cycles {}
+    set results [dict create]
     foreach case [cases] {
         set name [dict get $case name]
+        if {$names ne {} && $name ni $names} continue
         set table [simulate $case $folder $root $model]
         set found [check $case $table]
         set end [lindex [measure::column $table time] end]
-        puts $messages "$name: codes [codes $table $vddl $end], expected [expected_codes $case],\
+        set codes [codes $table $vddl $end]
+        dict set results codes $name $codes
+        puts $messages "$name: codes $codes, expected [expected_codes $case],\
             [expr {[llength $found] ? "FAILED" : "passed"}]"
         foreach failure $found {
             puts $messages "  $failure"
@@ -437,10 +465,13 @@ proc sequencer::run {folder root} {
         }
     }
     figure failures $failures
+    dict set results failures $failures
     if {$cycles eq {}} {
         error "no cycle count from the nominal case"
     }
     figure cycles $cycles
+    dict set results cycles $cycles
+    return $results
 }
 
 # ---- main

@@ -344,31 +344,86 @@ test deck-3 {an unknown disturbance fails} -body {
     sequencer::deck [named_case nominal disturbance supply] $scratch /project /project/model.osdi
 } -returnCodes error -result {case nominal: unknown disturbance supply}
 
-test subcircuit-1 {the cosimulation path gets the project's root} -body {
-    set project [file join $scratch project]
-    file mkdir [file join $project benches include] [file join $scratch sub1]
-    set channel [open [file join $project benches include sequencer.spice] w]
-    puts $channel {.model sequencer d_cosim sim_args=["$ROOT/build/cosim/x.vvp"]}
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
     close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test subcircuit-1 {sim_args point at a lowercase link to the compiled sequencer} -body {
+    set project [file join $scratch Project]
+    write_file [file join $project benches include sequencer.spice] \
+        ".model sequencer d_cosim sim_args=\[\"\$ROOT/build/Cosim/X.vvp\"\]\n"
+    write_file [file join $project build Cosim X.vvp] "compiled\n"
+    file mkdir [file join $scratch sub1]
     sequencer::cosim_subcircuit [file join $scratch sub1] $project
-    set channel [open [file join $scratch sub1 sequencer.spice] r]
-    set text [string trim [read $channel]]
-    close $channel
-    expr {$text eq ".model sequencer d_cosim sim_args=\[\"$project/build/cosim/x.vvp\"\]"}
-} -result 1
+    list [string trim [read_file [file join $scratch sub1 sequencer.spice]]] \
+        [expr {[file link [file join $scratch sub1 x.vvp]] eq [file join $project build Cosim X.vvp]}]
+} -result {{.model sequencer d_cosim sim_args=["./x.vvp"]} 1}
 
 test subcircuit-2 {a subcircuit without the root placeholder fails} -body {
     set project [file join $scratch project2]
-    file mkdir [file join $project benches include]
-    set channel [open [file join $project benches include sequencer.spice] w]
-    puts $channel {.model sequencer d_cosim sim_args=["build/cosim/x.vvp"]}
-    close $channel
+    write_file [file join $project benches include sequencer.spice] \
+        ".model sequencer d_cosim sim_args=\[\"build/cosim/x.vvp\"\]\n"
     sequencer::cosim_subcircuit $scratch $project
-} -returnCodes error -match glob -result {*has no $ROOT to fill in}
+} -returnCodes error -match glob -result {*has no sim_args under $ROOT to fill in}
+
+test subcircuit-3 {a compiled sequencer that is not there fails} -body {
+    set project [file join $scratch project3]
+    write_file [file join $project benches include sequencer.spice] \
+        ".model sequencer d_cosim sim_args=\[\"\$ROOT/build/cosim/x.vvp\"\]\n"
+    sequencer::cosim_subcircuit $scratch $project
+} -returnCodes error -match glob -result {no */project3/build/cosim/x.vvp: build it first}
+
+# the two lines of a run whose d_cosim could not load its file
+test log-error-1 {Icarus without its file, and d_cosim without ports, fail} -body {
+    list [sequencer::log_error "Note: No compatibility mode selected!\n/tmp/x/build/cosim/dhomax_seq_cosim.vvp: Unable to open input file.\n"] \
+        [sequencer::log_error "Circuit: * case\nInstance: a.xsequencer.asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n"]
+} -result {{/tmp/x/build/cosim/dhomax_seq_cosim.vvp: Unable to open input file.} {Instance: a.xsequencer.asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.}}
+
+test log-error-2 {errors and time-step stops fail, a clean log passes} -body {
+    list [sequencer::log_error "Error: no such vector v(cal)\n"] \
+        [sequencer::log_error "doAnalyses: TRAN:  Timestep too small; time = 5e-05\n"] \
+        [sequencer::log_error "Note: No compatibility mode selected!\nOverride trtol to 7 for xspice 'A' devices\n"]
+} -result {{Error: no such vector v(cal)} {doAnalyses: TRAN:  Timestep too small; time = 5e-05} {}}
 
 test run-1 {a missing model fails before any run} -body {
     sequencer::run [file join $scratch run1] [file join $scratch empty]
 } -returnCodes error -match glob -result {no */build/model/dhomax.osdi: build it first}
+
+# ---- the bench under a folder with capitals
+
+# A copy of what the bench reads, under a folder with capitals, gives the
+# project's codes and figures. ngspice lowercases paths in model parameters,
+# and d_cosim then loaded nothing from such a folder.
+test capital-path-1 {the same codes and figures from a folder with capitals} -body {
+    set copy [file join $scratch Capital.Project]
+    foreach path {
+        benches/include/sequencer.spice benches/include/clock.spice benches/sequencer/harness.spice
+        build/model/dhomax.osdi build/cosim/dhomax_seq_cosim.vvp
+    } {
+        file mkdir [file dirname [file join $copy $path]]
+        file copy [file join $root $path] [file join $copy $path]
+    }
+    set quiet [open /dev/null w]
+    set sequencer::output $quiet
+    set sequencer::messages $quiet
+    set names {nominal}
+    set here [sequencer::run [file join $scratch project_run] $root $names]
+    set there [sequencer::run [file join $copy Run] $copy $names]
+    set sequencer::output stdout
+    set sequencer::messages stderr
+    close $quiet
+    list [expr {$there eq $here}] [dict get $there failures] [dict get $there codes]
+} -result {1 0 {nominal {3 -5 7 -1}}}
 
 file delete -force $scratch
 cleanupTests
