@@ -16,10 +16,13 @@ namespace eval sequencer {
     variable stop 150e-6
     variable step 50e-9
 
+    # RST_N is released a quarter period after a rising clock edge. A release
+    # on the edge is a recovery race in the part as well, and the cycle count
+    # from it would depend on how the edge times round.
+    variable reset_release 8.25e-6
+
     # BIAS_OK is taken away and RST_N pulsed while the second input is under
-    # trim, from 40 to 54 us. The disturbance starts a quarter period after a
-    # rising clock edge, because an RST_N release on the edge is a recovery
-    # race, and the clocks counted from it would depend on rounding.
+    # trim, from 40 to 54 us, away from the clock edges as well.
     variable disturbance_start 50.25e-6
     variable bias_off_time 5e-6
     variable reset_low_time 2e-6
@@ -311,6 +314,7 @@ proc sequencer::deck {case folder root model} {
     variable lsb
     variable stop
     variable step
+    variable reset_release
     variable disturbance_start
     variable bias_off_time
     variable reset_low_time
@@ -333,7 +337,7 @@ proc sequencer::deck {case folder root model} {
 
     set lines [list "* dhomax sequencer bench, case $name" ""]
     lappend lines ".param vdd = $vdd vddl = $vddl"
-    lappend lines ".param t_vdd = 20u t_vddl = 5u t_reset = 8u"
+    lappend lines [format ".param t_vdd = 20u t_vddl = 5u t_reset = %g" $reset_release]
     lappend lines [format ".param t_bias_off = %g t_bias_on = %g" $bias_off [expr {$bias_off + $bias_off_time}]]
     lappend lines [format ".param t_pulse = %g t_pulse_end = %g" $pulse [expr {$pulse + $reset_low_time}]]
     set offsets {}

@@ -324,7 +324,7 @@ test check-15 {a run without its clock fails} -body {
 
 # ---- decks
 
-test deck-1 {offsets are the negated trims in volts, with the case's disturbance} -body {
+test deck-1 {offsets are the negated trims in volts, with the case's disturbance, and RST_N off the clock edges} -body {
     set folder [file join $scratch deck1]
     file mkdir $folder
     set path [sequencer::deck [named_case bias_restart] $folder /project /project/model.osdi]
@@ -333,8 +333,9 @@ test deck-1 {offsets are the negated trims in volts, with the case's disturbance
     close $channel
     list [regexp {offset1 = -0\.00231 offset2 = 0\.00322 offset3 = -0\.00504 offset4 = 0\.000525} $text] \
         [regexp {t_bias_off = 5.025e-05 t_bias_on = 5.525e-05} $text] [regexp {t_pulse = 0.0003 } $text] \
+        [regexp {t_reset = 8.25e-06\n} $text] \
         [regexp {cmp_offset = 0 lsb = 0.0007} $text] [regexp {pre_osdi /project/model.osdi} $text]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test deck-2 {a case without four trims fails} -body {
     sequencer::deck [named_case nominal trims {1 2 3}] $scratch /project /project/model.osdi
