@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Sequencer bench around the model: tclsh scripts/sequencer.tcl [RUN_FOLDER]
 #
-# Runs from the project's root. Prints "failures = N" and "cycles = N", and
-# exits non-zero when a run or a table cannot be read.
+# Run by sign-off from the project's root, with the kit's models and
+# dhomax_bias in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Prints its figures as
+# "name = value", and exits non-zero when a run or a table cannot be read.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval sequencer {
     variable output stdout
@@ -308,7 +310,7 @@ proc sequencer::check {case table} {
 
 # ---- runs
 
-proc sequencer::deck {case folder root model} {
+proc sequencer::deck {case folder root model thresholds} {
     variable vdd
     variable vddl
     variable lsb
@@ -346,6 +348,8 @@ proc sequencer::deck {case folder root model} {
     }
     lappend lines ".param [join $offsets { }]"
     lappend lines [format ".param cmp_offset = %.6g lsb = %g" [expr {[dict get $case comparator] * $lsb}] $lsb]
+    lappend lines [format ".param vdd_threshold = %.6g ibias_threshold = %.6g" \
+        [dict get $thresholds vdd_threshold] [dict get $thresholds ibias_threshold]]
     lappend lines ".temp 27" ""
     lappend lines ".include sequencer.spice"
     lappend lines ".include [file join $root benches sequencer harness.spice]" ""
@@ -400,10 +404,10 @@ proc sequencer::log_error {text} {
     return {}
 }
 
-proc sequencer::simulate {case folder root model} {
+proc sequencer::simulate {case folder root model thresholds} {
     variable stop
     set name [dict get $case name]
-    set deck [deck $case $folder $root $model]
+    set deck [deck $case $folder $root $model $thresholds]
     set log [file join $folder $name.log]
     file delete -force [file join $folder $name.dat]
     set here [pwd]
@@ -430,9 +434,9 @@ proc sequencer::figure {name value} {
     puts $output "$name = $value"
 }
 
-# Runs the cases named (every case by default), prints the figures and
-# returns them with each case's codes.
-proc sequencer::run {folder root {names {}}} {
+# Runs the cases named (every case by default) with the model's BIAS_OK
+# thresholds, prints the figures and returns them with each case's codes.
+proc sequencer::run {folder root thresholds {names {}}} {
     variable messages
     variable vddl
     set model [file join $root build model dhomax.osdi]
@@ -451,7 +455,7 @@ proc sequencer::run {folder root {names {}}} {
     foreach case [cases] {
         set name [dict get $case name]
         if {$names ne {} && $name ni $names} continue
-        set table [simulate $case $folder $root $model]
+        set table [simulate $case $folder $root $model $thresholds]
         set found [check $case $table]
         set end [lindex [measure::column $table time] end]
         set codes [codes $table $vddl $end]
@@ -478,6 +482,16 @@ proc sequencer::run {folder root {names {}}} {
     return $results
 }
 
+# The whole bench: BIAS_OK's thresholds from dhomax_bias at the corner that
+# sign-off gives, then every case with them.
+proc sequencer::bench {folder root} {
+    set thresholds [blocks::bias_thresholds [file join $folder bias] [blocks::environment SIGNOFF_HEADER] \
+        [blocks::environment SIGNOFF_NETLIST] [blocks::environment SIGNOFF_VDD] [blocks::environment SIGNOFF_VDDL]]
+    figure bias_ok_vdd_v [format %.4f [dict get $thresholds vdd_threshold]]
+    figure bias_ok_ibias_ua [format %.4f [expr {[dict get $thresholds ibias_threshold] * 1e6}]]
+    run $folder $root $thresholds
+}
+
 # ---- main
 
 if {[info script] eq $::argv0} {
@@ -489,7 +503,7 @@ if {[info script] eq $::argv0} {
         puts stderr "usage: sequencer.tcl RUN_FOLDER"
         exit 2
     }
-    if {[catch {sequencer::run [file normalize $folder] [pwd]} message]} {
+    if {[catch {sequencer::bench [file normalize $folder] [pwd]} message]} {
         puts stderr "sequencer.tcl: $message"
         exit 1
     }

@@ -324,25 +324,28 @@ test check-15 {a run without its clock fails} -body {
 
 # ---- decks
 
-test deck-1 {offsets are the negated trims in volts, with the case's disturbance, and RST_N off the clock edges} -body {
+set thresholds {vdd_threshold 2.71 ibias_threshold 1.5e-6}
+
+test deck-1 {offsets are the negated trims in volts, with the case's disturbance, BIAS_OK's thresholds, and RST_N off the clock edges} -body {
     set folder [file join $scratch deck1]
     file mkdir $folder
-    set path [sequencer::deck [named_case bias_restart] $folder /project /project/model.osdi]
+    set path [sequencer::deck [named_case bias_restart] $folder /project /project/model.osdi $thresholds]
     set channel [open $path r]
     set text [read $channel]
     close $channel
     list [regexp {offset1 = -0\.00231 offset2 = 0\.00322 offset3 = -0\.00504 offset4 = 0\.000525} $text] \
         [regexp {t_bias_off = 5.025e-05 t_bias_on = 5.525e-05} $text] [regexp {t_pulse = 0.0003 } $text] \
         [regexp {t_reset = 8.25e-06\n} $text] \
-        [regexp {cmp_offset = 0 lsb = 0.0007} $text] [regexp {pre_osdi /project/model.osdi} $text]
-} -result {1 1 1 1 1 1}
+        [regexp {cmp_offset = 0 lsb = 0.0007} $text] [regexp {pre_osdi /project/model.osdi} $text] \
+        [regexp {vdd_threshold = 2.71 ibias_threshold = 1.5e-06\n} $text]
+} -result {1 1 1 1 1 1 1}
 
 test deck-2 {a case without four trims fails} -body {
-    sequencer::deck [named_case nominal trims {1 2 3}] $scratch /project /project/model.osdi
+    sequencer::deck [named_case nominal trims {1 2 3}] $scratch /project /project/model.osdi $thresholds
 } -returnCodes error -result {case nominal: 3 trims, not 4}
 
 test deck-3 {an unknown disturbance fails} -body {
-    sequencer::deck [named_case nominal disturbance supply] $scratch /project /project/model.osdi
+    sequencer::deck [named_case nominal disturbance supply] $scratch /project /project/model.osdi $thresholds
 } -returnCodes error -result {case nominal: unknown disturbance supply}
 
 proc write_file {path text} {
@@ -396,8 +399,20 @@ test log-error-2 {errors and time-step stops fail, a clean log passes} -body {
         [sequencer::log_error "Note: No compatibility mode selected!\nOverride trtol to 7 for xspice 'A' devices\n"]
 } -result {{Error: no such vector v(cal)} {doAnalyses: TRAN:  Timestep too small; time = 5e-05} {}}
 
+test deck-4 {a deck without BIAS_OK's thresholds fails} -body {
+    sequencer::deck [named_case nominal] $scratch /project /project/model.osdi {vdd_threshold 2.7}
+} -returnCodes error -match glob -result {key "ibias_threshold" not known*}
+
+test bench-1 {the bench outside sign-off, without the kit's header, fails} -body {
+    set saved [array get ::env SIGNOFF_HEADER]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+    set code [catch {sequencer::bench [file join $scratch bench1] $root} message]
+    array set ::env $saved
+    list $code $message
+} -result {1 {SIGNOFF_HEADER is not set}}
+
 test run-1 {a missing model fails before any run} -body {
-    sequencer::run [file join $scratch run1] [file join $scratch empty]
+    sequencer::run [file join $scratch run1] [file join $scratch empty] $thresholds
 } -returnCodes error -match glob -result {no */build/model/dhomax.osdi: build it first}
 
 # ---- the bench under a folder with capitals
@@ -418,8 +433,8 @@ test capital-path-1 {the same codes and figures from a folder with capitals} -bo
     set sequencer::output $quiet
     set sequencer::messages $quiet
     set names {nominal}
-    set here [sequencer::run [file join $scratch project_run] $root $names]
-    set there [sequencer::run [file join $copy Run] $copy $names]
+    set here [sequencer::run [file join $scratch project_run] $root $thresholds $names]
+    set there [sequencer::run [file join $copy Run] $copy $thresholds $names]
     set sequencer::output stdout
     set sequencer::messages stderr
     close $quiet

@@ -43,7 +43,7 @@ ndut vdd 0 vddl in1 in2 in3 in4 out ibias vrefl vrefh
 + t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 t4_5 t4_4 t4_3 t4_2 t4_1 t4_0
 + cal calsel3 calsel2 calsel1 calsel0 cmp_en cmp_swap clk cmp_out bias_ok dhomax
 + offset1={offset1} offset2={offset2} offset3={offset3} offset4={offset4}
-+ cmp_offset={cmp_offset} lsb={lsb}
++ cmp_offset={cmp_offset} lsb={lsb} vdd_threshold={vdd_threshold} ibias_threshold={ibias_threshold}
 .model dhomax dhomax_model
 
 xsequencer vddl 0 clk rst_n bias_ok cmp_out
