@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Sequencer bench around the model: tclsh scripts/sequencer.tcl [RUN_FOLDER]
 #
-# Runs from the project's root. Prints "failures = N" and "cycles = N", and
-# exits non-zero when a run or a table cannot be read.
+# Run by sign-off from the project's root, with the kit's models and
+# dhomax_bias in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Prints its figures as
+# "name = value", and exits non-zero when a run or a table cannot be read.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval sequencer {
     variable output stdout
@@ -16,15 +18,31 @@ namespace eval sequencer {
     variable stop 150e-6
     variable step 50e-9
 
+    # RST_N is released a quarter period after a rising clock edge. A release
+    # on the edge is a recovery race in the part as well, and the cycle count
+    # from it would depend on how the edge times round.
+    variable reset_release 8.25e-6
+
     # BIAS_OK is taken away and RST_N pulsed while the second input is under
-    # search, which runs from about 43 to 58 us.
-    variable disturbance_start 50e-6
+    # trim, from 40 to 54 us, away from the clock edges as well.
+    variable disturbance_start 50.25e-6
     variable bias_off_time 5e-6
     variable reset_low_time 2e-6
 
     # A restart must drop CAL within this time of the disturbance: two clocks
     # for the BIAS_OK synchroniser and one for the state register.
     variable restart_delay 4e-6
+
+    # clocks counted at rising edges: the wait before CAL (two to synchronise
+    # BIAS_OK, eight for the bias lines), the clearing of the trims after a
+    # disturbance, and CAL_DONE after CAL
+    variable wait_clocks 10
+    variable clear_clocks 3
+    variable done_clocks 2
+
+    # pins are read this long after a clock edge, once the sequencer's outputs
+    # have crossed their bridges
+    variable read_delay 0.25e-6
 
     variable columns {
         v(clk) v(rst_n) v(bias_ok) v(cal) v(cal_done)
@@ -116,6 +134,67 @@ proc sequencer::edges {table column direction {from {}} {to {}}} {
     return [measure::crossings $times [measure::column $table $column] [expr {$vddl / 2}] $direction $from $to]
 }
 
+# Rising clock edges after time from, up to and including time to.
+proc sequencer::clocks {table from to} {
+    return [llength [edges $table v(clk) rise $from $to]]
+}
+
+# Time of the nth rising clock edge after time t.
+proc sequencer::clock_edge {table t n} {
+    set edge [lindex [edges $table v(clk) rise $t] [expr {$n - 1}]]
+    if {$edge eq {}} {
+        error "fewer than $n rising clock edges after $t"
+    }
+    return $edge
+}
+
+# Trim pins that are high at time t.
+proc sequencer::high_pins {table t} {
+    variable vddl
+    set times [measure::column $table time]
+    set high {}
+    foreach input {1 2 3 4} {
+        foreach bit {5 4 3 2 1 0} {
+            set pin v(t${input}_$bit)
+            if {[measure::bit_at $times [measure::column $table $pin] $t $vddl]} {
+                lappend high $pin
+            }
+        }
+    }
+    return $high
+}
+
+# Clocks before each rise of CAL, counted from the later rise of RST_N and
+# BIAS_OK ahead of it.
+proc sequencer::start_waits {table} {
+    set waits {}
+    foreach start [edges $table v(cal) rise] {
+        set ready {}
+        foreach column {v(rst_n) v(bias_ok)} {
+            set rises [edges $table $column rise {} $start]
+            if {$rises eq {}} {
+                error "CAL rises at $start before $column has risen"
+            }
+            lappend ready [lindex $rises end]
+        }
+        lappend waits [clocks $table [tcl::mathfunc::max {*}$ready] $start]
+    }
+    return $waits
+}
+
+# Clocks from the last fall of CAL to the first rise of CAL_DONE.
+proc sequencer::done_wait {table} {
+    set done [lindex [edges $table v(cal_done) rise] 0]
+    if {$done eq {}} {
+        error "CAL_DONE never rises"
+    }
+    set falls [edges $table v(cal) fall {} $done]
+    if {$falls eq {}} {
+        error "CAL_DONE rises with no fall of CAL before it"
+    }
+    return [clocks $table [lindex $falls end] $done]
+}
+
 # Rising clock edges from the first RST_N release up to the first rise of
 # CAL_DONE after it.
 proc sequencer::cycles {table} {
@@ -134,6 +213,10 @@ proc sequencer::cycles {table} {
 proc sequencer::check {case table} {
     variable vddl
     variable restart_delay
+    variable wait_clocks
+    variable clear_clocks
+    variable done_clocks
+    variable read_delay
     set failures {}
     set times [measure::column $table time]
     set end [lindex $times end]
@@ -158,6 +241,24 @@ proc sequencer::check {case table} {
         lappend failures "CAL is high at the end"
     }
 
+    # wait before each start, and CAL_DONE after CAL
+    if {[catch {start_waits $table} waits]} {
+        lappend failures $waits
+    } else {
+        foreach wait $waits {
+            if {$wait < $wait_clocks} {
+                lappend failures "CAL rises $wait clocks after RST_N and BIAS_OK are high, not $wait_clocks or more"
+            }
+        }
+    }
+    if {[llength $done_rises] == 1} {
+        if {[catch {done_wait $table} wait]} {
+            lappend failures $wait
+        } elseif {$wait != $done_clocks} {
+            lappend failures "CAL_DONE rises $wait clocks after CAL falls, not $done_clocks"
+        }
+    }
+
     if {$disturbance ne "none"} {
         set column [dict get {bias v(bias_ok) reset v(rst_n)} $disturbance]
         set start [lindex $cal_rises 0]
@@ -174,6 +275,14 @@ proc sequencer::check {case table} {
             set cal_fall [lindex [edges $table v(cal) fall $fall] 0]
             if {$cal_fall eq {} || $cal_fall > $fall + $restart_delay} {
                 lappend failures "CAL stays high after $column falls"
+            }
+            if {[high_pins $table $fall] eq {}} {
+                lappend failures "every trim pin is low when $column falls, so their clearing is not seen"
+            }
+            set read [expr {[clock_edge $table $fall $clear_clocks] + $read_delay}]
+            set left [high_pins $table $read]
+            if {$left ne {}} {
+                lappend failures "[join $left {, }] high $clear_clocks clocks after $column falls"
             }
             set back [lindex [edges $table $column rise $fall] 0]
             set restart {}
@@ -201,12 +310,13 @@ proc sequencer::check {case table} {
 
 # ---- runs
 
-proc sequencer::deck {case folder root model} {
+proc sequencer::deck {case folder root model thresholds} {
     variable vdd
     variable vddl
     variable lsb
     variable stop
     variable step
+    variable reset_release
     variable disturbance_start
     variable bias_off_time
     variable reset_low_time
@@ -229,7 +339,7 @@ proc sequencer::deck {case folder root model} {
 
     set lines [list "* dhomax sequencer bench, case $name" ""]
     lappend lines ".param vdd = $vdd vddl = $vddl"
-    lappend lines ".param t_vdd = 20u t_vddl = 5u t_reset = 8u"
+    lappend lines [format ".param t_vdd = 20u t_vddl = 5u t_reset = %g" $reset_release]
     lappend lines [format ".param t_bias_off = %g t_bias_on = %g" $bias_off [expr {$bias_off + $bias_off_time}]]
     lappend lines [format ".param t_pulse = %g t_pulse_end = %g" $pulse [expr {$pulse + $reset_low_time}]]
     set offsets {}
@@ -238,6 +348,8 @@ proc sequencer::deck {case folder root model} {
     }
     lappend lines ".param [join $offsets { }]"
     lappend lines [format ".param cmp_offset = %.6g lsb = %g" [expr {[dict get $case comparator] * $lsb}] $lsb]
+    lappend lines [format ".param vdd_threshold = %.6g ibias_threshold = %.6g" \
+        [dict get $thresholds vdd_threshold] [dict get $thresholds ibias_threshold]]
     lappend lines ".temp 27" ""
     lappend lines ".include sequencer.spice"
     lappend lines ".include [file join $root benches sequencer harness.spice]" ""
@@ -256,23 +368,46 @@ proc sequencer::deck {case folder root model} {
     return $path
 }
 
-# The d_cosim subcircuit with the project's root in place of $ROOT, as the
-# sign-off decks get it.
+# The d_cosim subcircuit, its compiled sequencer reached through a link in the
+# run folder. ngspice lowercases the paths in a model's parameters, so
+# sim_args names the link by a lowercase path relative to the run folder, as
+# the sign-off decks do, and a project under a folder with capitals still
+# loads its sequencer.
 proc sequencer::cosim_subcircuit {folder root} {
     set source [file join $root benches include sequencer.spice]
     set text [measure::read_text $source]
-    if {[string first {$ROOT} $text] < 0} {
-        error "$source has no \$ROOT to fill in"
+    set pattern {sim_args=\["\$ROOT/([^"]+)"\]}
+    if {![regexp $pattern $text -> path]} {
+        error "$source has no sim_args under \$ROOT to fill in"
     }
+    set target [file join $root $path]
+    if {![file readable $target]} {
+        error "no $target: build it first"
+    }
+    set link [string tolower [file tail $path]]
+    file delete [file join $folder $link]
+    file link -symbolic [file join $folder $link] $target
     set channel [open [file join $folder sequencer.spice] w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    puts -nonewline $channel [regsub $pattern $text "sim_args=\[\"./$link\"\]"]
     close $channel
 }
 
-proc sequencer::simulate {case folder root model} {
+# First line of an ngspice log that shows a failed run. Icarus that cannot
+# open its file leaves d_cosim with no ports, which ngspice only warns about,
+# and the run then goes on with the sequencer's outputs stuck low.
+proc sequencer::log_error {text} {
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown|unable to open|mismatched xspice} $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
+}
+
+proc sequencer::simulate {case folder root model thresholds} {
     variable stop
     set name [dict get $case name]
-    set deck [deck $case $folder $root $model]
+    set deck [deck $case $folder $root $model $thresholds]
     set log [file join $folder $name.log]
     file delete -force [file join $folder $name.dat]
     set here [pwd]
@@ -282,10 +417,9 @@ proc sequencer::simulate {case folder root model} {
     if {$code} {
         error "case $name: ngspice failed ($message), see $log"
     }
-    foreach line [split [measure::read_text $log] "\n"] {
-        if {[regexp -nocase {^\s*error|timestep too small|cannot|not found|unknown} $line]} {
-            error "case $name: $line (see $log)"
-        }
+    set line [log_error [measure::read_text $log]]
+    if {$line ne {}} {
+        error "case $name: $line (see $log)"
     }
     set table [measure::read_table [file join $folder $name.dat]]
     set times [measure::column $table time]
@@ -300,7 +434,9 @@ proc sequencer::figure {name value} {
     puts $output "$name = $value"
 }
 
-proc sequencer::run {folder root} {
+# Runs the cases named (every case by default) with the model's BIAS_OK
+# thresholds, prints the figures and returns them with each case's codes.
+proc sequencer::run {folder root thresholds {names {}}} {
     variable messages
     variable vddl
     set model [file join $root build model dhomax.osdi]
@@ -315,12 +451,16 @@ proc sequencer::run {folder root} {
 
     set failures 0
     set cycles {}
+    set results [dict create]
     foreach case [cases] {
         set name [dict get $case name]
-        set table [simulate $case $folder $root $model]
+        if {$names ne {} && $name ni $names} continue
+        set table [simulate $case $folder $root $model $thresholds]
         set found [check $case $table]
         set end [lindex [measure::column $table time] end]
-        puts $messages "$name: codes [codes $table $vddl $end], expected [expected_codes $case],\
+        set codes [codes $table $vddl $end]
+        dict set results codes $name $codes
+        puts $messages "$name: codes $codes, expected [expected_codes $case],\
             [expr {[llength $found] ? "FAILED" : "passed"}]"
         foreach failure $found {
             puts $messages "  $failure"
@@ -333,10 +473,23 @@ proc sequencer::run {folder root} {
         }
     }
     figure failures $failures
+    dict set results failures $failures
     if {$cycles eq {}} {
         error "no cycle count from the nominal case"
     }
     figure cycles $cycles
+    dict set results cycles $cycles
+    return $results
+}
+
+# The whole bench: BIAS_OK's thresholds from dhomax_bias at the corner that
+# sign-off gives, then every case with them.
+proc sequencer::bench {folder root} {
+    set thresholds [blocks::bias_thresholds [file join $folder bias] [blocks::environment SIGNOFF_HEADER] \
+        [blocks::environment SIGNOFF_NETLIST] [blocks::environment SIGNOFF_VDD] [blocks::environment SIGNOFF_VDDL]]
+    figure bias_ok_vdd_v [format %.4f [dict get $thresholds vdd_threshold]]
+    figure bias_ok_ibias_ua [format %.4f [expr {[dict get $thresholds ibias_threshold] * 1e6}]]
+    run $folder $root $thresholds
 }
 
 # ---- main
@@ -350,7 +503,7 @@ if {[info script] eq $::argv0} {
         puts stderr "usage: sequencer.tcl RUN_FOLDER"
         exit 2
     }
-    if {[catch {sequencer::run [file normalize $folder] [pwd]} message]} {
+    if {[catch {sequencer::bench [file normalize $folder] [pwd]} message]} {
         puts stderr "sequencer.tcl: $message"
         exit 1
     }
