@@ -86,6 +86,14 @@ Operating point of the comparator
    comparator enabled and clocked and OUT 0.6 V below VREFL, then decisions
    with OUT 0.6 V above, 50 mV below and 50 mV above VREFL.
 
+Wrong decisions under trapezoidal integration
+   A comparator deck of its own, with ngspice's default trapezoidal
+   integration, decided the wrong way for input differences of 3 mV and
+   below at typical. With gear integration, which every bench of the macro
+   uses, the same deck decided correctly down to 0.1 uV, and the macro
+   decides 1 and 3 mV either side correctly. The decks that size the
+   comparator must use gear too. This deck is outside the project.
+
 Trim DAC, level shifter and multiplexer
 ---------------------------------------
 

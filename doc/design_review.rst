@@ -5,9 +5,10 @@ This table keeps the findings of the dhomax design review, in which the dhomax
 architecture was read against the dhomax specification and concrete cases were
 worked by hand, cases 11 to 13 of a second reading of the architecture,
 cases 14 to 18 of a review of the first whole sign-off run, case 19 of
-the bench times that followed it, and cases 20 onward of the model, the
+the bench times that followed it, cases 20 to 22 of the model, the
 sequencer's bench and the datasheet records, together with the latch finding
-of the pretrim investigation (case 23). Each
+of the pretrim investigation (case 23), and cases 24 onward of a review of
+the slow-corner stops, the sequencer bench and the model's parameters. Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -104,12 +105,11 @@ row says that it is not made yet.
      - supply bench, rows late_supply_threshold, late_supply_low and
        late_supply_shift of the project's configuration (a 1 ms VDD ramp:
        where BIAS_OK rises, that it is low below 2 V, and that the output at
-       the threshold is within 1 mV of its value at full supply). In the
-       whole run of commit 4cf5c9e the slow and fast runs meet the three rows
-       and the typical run stops with 'timestep too small' at 823.5 us, so
-       the rows are in the pending list. The restart
-       on a BIAS_OK fall mid-calibration is in the sequencer RTL; its bench
-       case is not made yet (pending, sequencer_logic_checks).
+       the threshold is within 1 mV of its value at full supply), met at
+       every corner in the whole run named in the README. The restart on a
+       BIAS_OK fall mid-calibration, and the trims read zero within three
+       clocks of it, are checked by the sequencer bench's bias_restart case
+       (row 26).
    * - 12
      - CAL_DONE rose with CAL, while OUT was still at VREFL, 0.9 V, so a
        protection comparator unmasked on CAL_DONE could trip at power-up.
@@ -239,3 +239,89 @@ row says that it is not made yet.
      - pretrim bench on its 40 seeds and startup bench at typical
        (signoff sim), and every calibrating bench of the whole run named in
        the README
+   * - 24
+     - The calibrating runs at slow stopped with 'timestep too small' at the
+       start of a rising clock edge (function 47 us, static seed 1 54 us, tie
+       42 us). A 100 ns step landed one ulp before a period start, where
+       ngspice 45's PULSE source asks for a breakpoint at the present time and
+       never for the end of the rise; the next 10 ns step crossed the 2 ns
+       edge, Newton diverged to NaN, and every retry started from the NaN.
+     - serious
+     - Every bench clock is a PWL source with each corner listed, the same
+       waveform, typed out by benches/include/clock.tcl, so the end of every
+       rise stays a breakpoint (Design failures, Benches).
+     - function, static (both seeds) and tie benches at slow (`signoff sim`,
+       schematic cells with the extracted core), and every calibrating run of
+       the whole run named in the README
+   * - 25
+     - The benches drove 10 uA of IBIAS, both references and the sensors into
+       a macro whose supplies were at 0 V at t = 0. Its wells were
+       forward-biased, and the operating point of the static run of seed 2 at
+       slow failed gmin and source stepping and was found only by the
+       transient fallback.
+     - minor
+     - The bias current, the references and the sensors come up with VDD, in
+       regulation once VDD passes 2 V, so the bench starts from 0 V
+       everywhere. The same sources rising linearly to the end of the ramp
+       stopped the static seed-1 run at slow at the BIAS_OK detector's snap,
+       which stays in the pending list (bias_ok_snap_with_rising_ibias).
+     - the operating points of the calibrating runs in the whole run named in
+       the README, none of which needs gmin stepping or the fallback
+   * - 26
+     - The sequencer bench passed a sequencer that waited one clock after
+       BIAS_OK in place of eight (70 cycles), and one that kept its trims
+       when BIAS_OK fell (77 cycles), with 0 failures each.
+     - serious
+     - The bench counts clock edges: CAL rises at least ten clocks after the
+       later of RST_N and BIAS_OK (two to synchronise, eight to settle), every
+       trim pin reads zero within three clocks of BIAS_OK falling or RST_N
+       going low, and CAL_DONE rises exactly two clocks after CAL falls. Both
+       slips are planted faults (seq_bias_settle_one, 12 failures, and
+       seq_no_trim_clear, 1 failure, in patched copies).
+     - sequencer bench, and the faults item of the whole run named in the
+       README
+   * - 27
+     - Run from a clone under a folder with capitals, the sequencer bench's
+       co-simulation loaded nothing: ngspice lowercases the path in d_cosim's
+       sim_args, Icarus could not open its file, ngspice only warned of
+       mismatched input counts, the nominal case ended with every code at 0
+       and a later case hung.
+     - serious
+     - The bench reaches the compiled sequencer through a lowercase link in
+       its run folder, and 'Unable to open' and 'mismatched XSPICE' in a log
+       are errors.
+     - tests/sequencer.test, which runs the nominal case from a folder with
+       capitals and compares it with the project's run
+   * - 28
+     - The sequencer bench's cycle count rested on rounding: RST_N was
+       released at 8 us, on a clock edge, and the same edge times gave 77
+       cycles with the PULSE clock and 76 with the PWL clock.
+     - minor
+     - The bench releases RST_N a quarter period after a clock edge, as a
+       real reset release must keep clear of the edge.
+     - sequencer bench (76 cycles at typical)
+   * - 29
+     - The model typed its output resistance (100 Ohm against 12 Ohm on the
+       transistors), the BIAS_OK thresholds (2.7 V and 2 uA) and the
+       comparator's decision width (50 uV). The sequencer bench's BIAS_OK
+       time, and so calibration_cycles, rested on the typed 2.7 V.
+     - minor
+     - The model bench takes rout from a current injected into OUT of the
+       transistor loop, and the BIAS_OK thresholds from a run of dhomax_bias
+       alone at the same corner; the sequencer bench makes its own run of
+       dhomax_bias at typical. The decision width is below what a noiseless
+       transient resolves, and stays in the pending list
+       (model_cmp_resolution).
+     - model and sequencer benches of the whole run named in the README
+   * - 30
+     - The frozen-trim drift record took each input's temperature
+       coefficient from the ends of the sweep that it then compared with, so
+       its model-against-transistors column showed only the transistors'
+       curvature. Its codes were the nearest to the offsets, not those that
+       calibration leaves.
+     - minor
+     - The coefficients come from code-0 runs at -40 and 125 C, the codes
+       are frozen as the sequencer leaves them (the largest that keeps OUT
+       at or below VREFL), and comparisons on fitted tables are named fit
+       residuals.
+     - `make model-drift` on a clean clone (Model records)
