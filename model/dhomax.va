@@ -70,7 +70,9 @@ module dhomax_model(VDD, VSS, VDDL, IN1, IN2, IN3, IN4, OUT, IBIAS, VREFL, VREFH
     (* type="instance" *) parameter real out_low = 0.05;
     (* type="instance" *) parameter real headroom = 0.8;
     (* type="instance" *) parameter real swing_scale = 10e-3 from (0:inf);
-    (* type="instance" *) parameter real rout = 100.0 from (0:inf);
+
+    // closed-loop output resistance at low frequency (Ohm)
+    (* type="instance" *) parameter real rout = 12.0 from (0:inf);
 
     // comparator: offset referred to OUT against VREFL (V), decision width (V)
     (* type="instance" *) parameter real cmp_offset = 0.0;

@@ -123,6 +123,29 @@ proc model::rejection {table} {
         [expr {-[measure::db_at $table v(out) 1e6]}] [expr {$real > 0 ? 1 : -1}]]
 }
 
+# Closed-loop output resistance: v(out) over the current injected into OUT, at
+# the lowest frequency of an AC table. It must be a resistance there, so a
+# reactive part above a fifth of the real one means the run starts too high.
+proc model::output_resistance {table out current} {
+    set frequency [lindex [measure::column $table frequency] 0]
+    set values {}
+    foreach name [list $out $current] {
+        lappend values [list [lindex [measure::column $table $name] 0] [lindex [measure::column $table $name.imag] 0]]
+    }
+    lassign $values voltage injected
+    if {[measure::cabs $injected] == 0} {
+        error "no current into OUT at $frequency Hz"
+    }
+    lassign [measure::cdiv $voltage $injected] real imaginary
+    if {$real <= 0} {
+        error [format "OUT falls with the current into it at %g Hz (%.4g %+.4gj Ohm)" $frequency $real $imaginary]
+    }
+    if {abs($imaginary) > 0.2 * $real} {
+        error [format "output impedance %.4g %+.4gj Ohm at %g Hz is not resistive" $real $imaginary $frequency]
+    }
+    return [expr {hypot($real, $imaginary)}]
+}
+
 # Largest absolute difference between two lists of equal length.
 proc model::largest_difference {first second} {
     if {[llength $first] == 0 || [llength $first] != [llength $second]} {
@@ -150,6 +173,8 @@ proc model::fixture {dut} {
         append text "vgap$k gap$k 0 [expr {$k == 1 ? 0 : 0.6}]\n"
         append text "bsource$k src$k 0 v = v(level) * v(follow$k) + v(gap$k)\n"
     }
+    append text "\n* test current into OUT\n"
+    append text "vprobe probe out 0\niprobe 0 probe dc 0 ac 0\n"
     append text "\n$dut\n"
     return $text
 }
@@ -262,6 +287,7 @@ proc model::ac_lines {loop} {
     append text [inputs {0 0.6 0.6 0.6}]
     append text "alter vlevel dc=0.9\n"
     append text "alter vsupply acmag=1\nac dec 10 10 10meg\nwrdata psrr.dat v(out)\nalter vsupply acmag=0\n"
+    append text "alter iprobe acmag=1\nac dec 10 10 10meg\nwrdata output.dat v(out) i(vprobe)\nalter iprobe acmag=0\n"
     append text "alter vlevel acmag=1\nac dec 20 1k 1g\nwrdata follow.dat v(out) v(in1)\nalter vlevel acmag=0\n"
     if {$loop} {
         append text "alter vtian acmag=1\nac dec 20 1 1g\nwrdata loop_voltage.dat v(out) v(fb)\nalter vtian acmag=0\n"
@@ -337,6 +363,10 @@ proc model::parameters {folder} {
     figure unity_mhz [expr {$unity * 1e-6}]
     figure phase_margin_deg $margin
     dict set parameters gain $gain
+
+    set resistance [output_resistance [table $folder output] v(out) i(vprobe)]
+    figure rout_ohm $resistance
+    dict set parameters rout $resistance
 
     set bandwidth [corner_frequency [table $folder follow] v(out) v(in1)]
     figure bandwidth_mhz [expr {$bandwidth * 1e-6}]
@@ -455,6 +485,7 @@ proc model::bench {folder} {
     figure match_mv [expr {[compare $transistors $behavioural {static1 static2 static3 static4}] * 1e3}]
     figure tie_match_mv [expr {[compare $transistors $behavioural {single1 tie2 tie4}] * 1e3}]
     figure code_match_mv [expr {[compare $transistors $behavioural {code_top code_bottom}] * 1e3}]
+    figure model_rout_ohm [output_resistance [table $behavioural output] v(out) i(vprobe)]
     set model_bandwidth [corner_frequency [table $behavioural follow] v(out) v(in1)]
     figure model_bandwidth_mhz [expr {$model_bandwidth * 1e-6}]
     lassign [rejection [table $behavioural psrr]] dc high

@@ -140,6 +140,60 @@ test rejection-3 {a table without the imaginary part fails} -body {
     model::rejection $table
 } -returnCodes error -match glob -result {no column v(out).imag*}
 
+# ---- output resistance
+
+set cases [file join $root tests cases]
+
+# the case table with v(out) and the injected current scaled
+proc scaled_output {voltage current} {
+    set table [measure::read_table [file join $::cases model_output.dat]]
+    foreach name {v(out) v(out).imag} {
+        dict set table $name [lmap value [dict get $table $name] {expr {$value * $voltage}}]
+    }
+    foreach name {i(vprobe) i(vprobe).imag} {
+        dict set table $name [lmap value [dict get $table $name] {expr {$value * $current}}]
+    }
+    return $table
+}
+
+test rout-1 {12 Ohm at the lowest frequency} -body {
+    format %.3f [model::output_resistance [scaled_output 1 1] v(out) i(vprobe)]
+} -result 12.000
+
+test rout-2 {twice the voltage reads twice the resistance} -body {
+    format %.3f [model::output_resistance [scaled_output 2 1] v(out) i(vprobe)]
+} -result 24.000
+
+test rout-3 {twice the current reads half} -body {
+    format %.3f [model::output_resistance [scaled_output 1 2] v(out) i(vprobe)]
+} -result 6.000
+
+test rout-4 {a current drawn out of OUT in place of into it fails} -body {
+    model::output_resistance [scaled_output 1 -1] v(out) i(vprobe)
+} -returnCodes error -match glob -result {OUT falls with the current into it*}
+
+test rout-5 {a run that starts where the impedance is reactive fails} -body {
+    set table [scaled_output 1 1]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 5 end]
+    }
+    model::output_resistance $table v(out) i(vprobe)
+} -returnCodes error -match glob -result {*is not resistive}
+
+test rout-6 {no current fails} -body {
+    model::output_resistance [scaled_output 1 0] v(out) i(vprobe)
+} -returnCodes error -match glob -result {no current into OUT*}
+
+test rout-7 {a garbled table fails} -body {
+    model::output_resistance [measure::read_table [file join $cases model_output_garbled.dat]] v(out) i(vprobe)
+} -returnCodes error -match glob -result {*'1.2000000x0000e+01' is not a number}
+
+test rout-8 {a table without the current fails} -body {
+    set table [scaled_output 1 1]
+    dict unset table i(vprobe).imag
+    model::output_resistance $table v(out) i(vprobe)
+} -returnCodes error -match glob -result {no column i(vprobe).imag*}
+
 # ---- match
 
 test match-1 {largest difference, worst point last} -body {
