@@ -19,6 +19,15 @@ namespace eval model {
     variable levels {0.3 0.5 0.7 0.9 1.1 1.3 1.5}
     variable above {0.02 0.2 0.6}
     variable temperatures {-40 125}
+
+    # BIAS_OK's thresholds and the comparator's decision width, by the name of
+    # the figure that a run of the blocks alone gives and its scale to the
+    # model's unit. A parameter whose figure is absent keeps the model's default.
+    variable block_figures {
+        vdd_threshold {bias_ok_vdd_v 1.0}
+        ibias_threshold {bias_ok_ibias_ua 1e-6}
+        cmp_resolution {decision_width_uv 1e-6}
+    }
 }
 
 proc model::figure {name value} {
@@ -144,6 +153,22 @@ proc model::output_resistance {table out current} {
         error [format "output impedance %.4g %+.4gj Ohm at %g Hz is not resistive" $real $imaginary $frequency]
     }
     return [expr {hypot($real, $imaginary)}]
+}
+
+# Model parameters from the figures of the blocks' run, for those present.
+proc model::block_parameters {figures} {
+    variable block_figures
+    set parameters [dict create]
+    dict for {parameter source} $block_figures {
+        lassign $source name scale
+        if {![dict exists $figures $name]} continue
+        set value [dict get $figures $name]
+        if {![measure::finite $value] || $value <= 0} {
+            error "figure $name is '$value', not a positive number"
+        }
+        dict set parameters $parameter [expr {$value * $scale}]
+    }
+    return $parameters
 }
 
 # Largest absolute difference between two lists of equal length.
@@ -410,8 +435,21 @@ proc model::parameters {folder} {
     dict set parameters out_low $low
     dict set parameters headroom [expr {$vdd - $high}]
 
+    set blocks [block_run $folder]
+    set parameters [dict merge $parameters [block_parameters $blocks]]
+    dict for {name value} $blocks {
+        figure $name $value
+    }
+
     dict set parameters tnom [number SIGNOFF_TEMP]
     return $parameters
+}
+
+# Figures of a run of the blocks alone, as a dict of name and value. There is
+# no such run yet, so vdd_threshold, ibias_threshold and cmp_resolution keep
+# the model's defaults.
+proc model::block_run {folder} {
+    return [dict create]
 }
 
 # Largest difference of OUT between two run folders over the tables named.
