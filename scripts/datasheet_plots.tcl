@@ -651,7 +651,7 @@ set rmargin at screen 0.98
 [legend_row $legend]
 unset multiplot"
     return "Error of each input alone at 0.9 V from -40 to 125 C with the trims frozen at the codes that\
-        cancel each input's offset at tt, the Verilog-A model (dashed) against the transistors (solid), at tt with mismatch\
+        calibration leaves at tt, the Verilog-A model (dashed) against the transistors (solid), at tt with mismatch\
         seeds 1 and 2. The transistors are [same_view $folders], in the $name."
 }
 

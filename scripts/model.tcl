@@ -19,6 +19,7 @@ namespace eval model {
     variable levels {0.3 0.5 0.7 0.9 1.1 1.3 1.5}
     variable above {0.02 0.2 0.6}
     variable temperatures {-40 125}
+    variable vrefl 0.9
 
     # BIAS_OK's thresholds and the comparator's decision width, by the name of
     # the figure that a run of the blocks alone gives and its scale to the
@@ -153,6 +154,84 @@ proc model::output_resistance {table out current} {
         error [format "output impedance %.4g %+.4gj Ohm at %g Hz is not resistive" $real $imaginary $frequency]
     }
     return [expr {hypot($real, $imaginary)}]
+}
+
+# Code that the sequencer's rule gives from OUT at code 0 and the step of OUT a
+# code: the largest that leaves OUT at or below the reference, -31 when none
+# does.
+proc model::estimated_code {out reference step} {
+    foreach value [list $out $reference $step] {
+        if {![measure::finite $value]} {
+            error "code for OUT '$out' against '$reference' with a step of '$step'"
+        }
+    }
+    if {$step <= 0} {
+        error "trim step $step is not positive"
+    }
+    set found -31
+    for {set code -31} {$code <= 31} {incr code} {
+        if {$out + $code * $step <= $reference} {
+            set found $code
+        }
+    }
+    return $found
+}
+
+# The largest code of a window that leaves OUT at or below the reference, from
+# OUT simulated at each code. The window must hold the code above it too,
+# unless the answer is an end of the range.
+proc model::largest_code_below {codes outs reference} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $outs]} {
+        error "[llength $codes] codes against [llength $outs] outputs"
+    }
+    set pairs {}
+    foreach code $codes out $outs {
+        if {![string is integer -strict $code] || ![measure::finite $out]} {
+            error "'$out' at code '$code' is not a pair of numbers"
+        }
+        lappend pairs [list $code $out]
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+    set bottom [lindex $pairs 0 0]
+    set top [lindex $pairs end 0]
+    set found {}
+    foreach pair $pairs {
+        if {[lindex $pair 1] <= $reference} {
+            set found [lindex $pair 0]
+        }
+    }
+    if {$found eq {}} {
+        if {$bottom == -31} {
+            return -31
+        }
+        error "OUT is above $reference V at every code from $bottom to $top"
+    }
+    if {$found == $top && $top != 31} {
+        error "OUT is at or below $reference V up to code $top, the top of the window"
+    }
+    return $found
+}
+
+# Temperature coefficient between two {temperature offset} points, in either
+# order.
+proc model::temperature_coefficient {first second} {
+    foreach value [concat $first $second] {
+        if {![measure::finite $value]} {
+            error "coefficient from '$first' and '$second'"
+        }
+    }
+    lassign $first t0 v0
+    lassign $second t1 v1
+    if {$t0 == $t1} {
+        error "both offsets at $t0 C"
+    }
+    return [expr {($v1 - $v0) / ($t1 - $t0)}]
+}
+
+# A comparison whose model took its parameters from the same data is a fit
+# residual, not a match.
+proc model::agreement_name {stem fitted} {
+    return [expr {$fitted ? "${stem}_fit_residual_mv" : "${stem}_match_mv"}]
 }
 
 # Model parameters from the figures of the blocks' run, for those present.
@@ -321,6 +400,33 @@ proc model::ac_lines {loop} {
     return $text
 }
 
+# Each input alone at its codes of a window around the estimated code, then
+# at code 0 at each end of the temperature range.
+proc model::calibration_lines {windows} {
+    variable temperatures
+    set text "\n* codes around the calibration's\n[set_codes {0 0 0 0}]"
+    for {set winner 0} {$winner < 4} {incr winner} {
+        set gaps [lrepeat 4 0.6]
+        lset gaps $winner 0
+        append text [inputs $gaps]
+        set k [expr {$winner + 1}]
+        foreach code [lindex $windows $winner] {
+            append text "alter vcode$k dc=$code\ndc vlevel 0.3 1.5 0.6\n[save window${k}_$code]"
+        }
+        append text "alter vcode$k dc=0\n"
+    }
+    foreach t $temperatures name {cold hot} {
+        append text "\n* code 0 at $t C\noption temp=$t\n"
+        for {set winner 0} {$winner < 4} {incr winner} {
+            set gaps [lrepeat 4 0.6]
+            lset gaps $winner 0
+            append text [inputs $gaps]
+            append text "dc vlevel 0.3 1.5 0.6\n[save $name[expr {$winner + 1}]]"
+        }
+    }
+    return $text
+}
+
 # Each input alone at 0.9 V over temperature, at the given codes.
 proc model::drift_lines {codes} {
     set text "\n* drift at frozen codes\n[set_codes $codes]"
@@ -468,6 +574,20 @@ proc model::compare {transistors model names} {
     return [largest_difference $first $second]
 }
 
+# Largest difference of the error, OUT less input k, between two run folders.
+# Each side's error is taken at its own pin, since the transistors' inputs
+# draw a current through the sensor resistors and the model's draw none.
+proc model::compare_error {transistors model name k} {
+    set errors {}
+    foreach folder [list $transistors $model] {
+        set sweep [table $folder $name]
+        lappend errors [lmap out [measure::column $sweep v(out)] in [measure::column $sweep v(in$k)] {
+            expr {$out - $in}
+        }]
+    }
+    return [largest_difference {*}$errors]
+}
+
 proc model::osdi_file {} {
     variable root
     variable osdi
@@ -564,44 +684,71 @@ proc model::transfer {folder} {
     }
 }
 
-# Drift with the trims frozen at the corner's own calibration: codes from the
-# code-0 offsets, each input alone at 0.9 V from -40 to 125 C. The model's
-# coefficient comes from the transistors' two ends.
+# Drift with the trims frozen as the calibration at the corner leaves them:
+# each input's code is the largest that leaves OUT at or below VREFL with the
+# input alone at 0.9 V, found on the transistors around the estimate from the
+# code-0 offset. Each input is then swept from -40 to 125 C at that code. The
+# model's coefficients come from a separate run of the code-0 offsets at the
+# two ends of the range, so a row at code 0 compares the model with the data
+# its coefficient came from and is named a fit residual.
 proc model::drift {folder} {
     variable temperatures
+    variable vrefl
     set parameters [characterise $folder {}]
     set transistors [file join $folder transistors]
-    set step [dict get $parameters lsb]
-    set codes {}
+    set gain [dict get $parameters gain]
+    set step [expr {[dict get $parameters lsb] * $gain / (1.0 + $gain)}]
+
+    set windows {}
     foreach k {1 2 3 4} {
-        set code [expr {-round([dict get $parameters offset$k] / $step)}]
-        lappend codes [expr {max(-31, min(31, $code))}]
+        set out [at_sweep [table $transistors single$k 3] 0.9 v(out)]
+        set estimate [estimated_code $out $vrefl $step]
+        set window {}
+        for {set code [expr {max(-31, $estimate - 2)}]} {$code <= min(31, $estimate + 2)} {incr code} {
+            lappend window $code
+        }
+        lappend windows $window
     }
+    set calibration [file join $folder calibration]
+    file mkdir $calibration
+    set body "[fixture [transistor_dut]]\n.include [environment SIGNOFF_NETLIST]\n"
+    write_deck [file join $calibration macro.sp] "dhomax macro around its calibrated codes, and at code 0 at both ends of the temperature range" \
+        $body [calibration_lines $windows]
+    cd_run $calibration macro.sp
+
+    set codes {}
+    foreach k {1 2 3 4} window $windows {
+        set outs {}
+        foreach code $window {
+            lappend outs [at_sweep [table $calibration window${k}_$code 3] 0.9 v(out)]
+        }
+        lappend codes [largest_code_below $window $outs $vrefl]
+        set ends {}
+        foreach t $temperatures name {cold hot} {
+            set single [table $calibration $name$k 3]
+            lappend ends [list $t [offset [at_sweep $single 0.9 v(out)] [at_sweep $single 0.9 v(in$k)] $gain]]
+        }
+        set slope [temperature_coefficient {*}$ends]
+        dict set parameters tc$k $slope
+    }
+
     set second [file join $folder drift]
     file mkdir $second
-    set body "[fixture [transistor_dut]]\n.include [environment SIGNOFF_NETLIST]\n"
     write_deck [file join $second macro.sp] "dhomax macro over temperature, trims frozen" $body [drift_lines $codes]
     cd_run $second macro.sp
-    lassign $temperatures cold hot
     foreach k {1 2 3 4} code $codes {
         figure code$k $code
+        figure tc${k}_uv_per_k [expr {[dict get $parameters tc$k] * 1e6}]
         set sweep [table $second drift$k 34]
         set errors {}
         foreach out [measure::column $sweep v(out)] in [measure::column $sweep v(in$k)] {
             lappend errors [expr {$out - $in}]
         }
-        set ends {}
-        foreach t $temperatures {
-            lappend ends [expr {[at_sweep $sweep $t v(out)] - [at_sweep $sweep $t v(in$k)]}]
-        }
-        set slope [expr {([lindex $ends 1] - [lindex $ends 0]) / ($hot - $cold)}]
-        dict set parameters tc$k $slope
-        figure tc${k}_uv_per_k [expr {$slope * 1e6}]
         figure drift${k}_mv [expr {([tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]) * 1e3}]
     }
     set behavioural [simulate $folder $parameters [drift_lines $codes]]
-    foreach k {1 2 3 4} {
-        figure drift${k}_match_mv [expr {[compare $second $behavioural drift$k] * 1e3}]
+    foreach k {1 2 3 4} code $codes {
+        figure [agreement_name drift$k [expr {$code == 0}]] [expr {[compare_error $second $behavioural drift$k $k] * 1e3}]
     }
 }
 

@@ -220,6 +220,108 @@ test blocks-5 {a negative threshold fails} -body {
     model::block_parameters {bias_ok_ibias_ua -2}
 } -returnCodes error -result {figure bias_ok_ibias_ua is '-2', not a positive number}
 
+# ---- frozen codes and drift
+
+test estimate-1 {OUT 1.4 steps above VREFL takes code -2, not the nearest -1} -body {
+    model::estimated_code [expr {0.9 + 1.4 * 0.66e-3}] 0.9 0.66e-3
+} -result -2
+
+test estimate-2 {OUT 1.6 steps below VREFL takes code 1, not the nearest 2} -body {
+    model::estimated_code [expr {0.9 - 1.6 * 0.66e-3}] 0.9 0.66e-3
+} -result 1
+
+test estimate-3 {a code that lands exactly on the reference is kept} -body {
+    model::estimated_code 1.5 0.0 0.5
+} -result -3
+
+test estimate-4 {a step twice as large takes half the code} -body {
+    model::estimated_code [expr {0.9 + 4.4 * 0.66e-3}] 0.9 1.32e-3
+} -result -3
+
+test estimate-5 {the range ends clip} -body {
+    list [model::estimated_code 1.0 0.9 0.66e-3] [model::estimated_code 0.8 0.9 0.66e-3]
+} -result {-31 31}
+
+test estimate-6 {a garbled output fails} -body {
+    model::estimated_code 0.9x 0.9 0.66e-3
+} -returnCodes error -match glob -result {code for OUT '0.9x'*}
+
+test estimate-7 {a step of zero fails} -body {
+    model::estimated_code 0.9 0.9 0
+} -returnCodes error -result {trim step 0 is not positive}
+
+test window-1 {largest code at or below VREFL, codes ascending} -body {
+    model::largest_code_below {-3 -2 -1 0 1} {0.8985 0.8992 0.9001 0.9008 0.9014} 0.9
+} -result -2
+
+test window-2 {same window with the codes descending} -body {
+    model::largest_code_below {1 0 -1 -2 -3} {0.9014 0.9008 0.9001 0.8992 0.8985} 0.9
+} -result -2
+
+test window-3 {the largest such code, not the first crossing} -body {
+    model::largest_code_below {-1 0 1 2} {0.8995 0.9002 0.8999 0.9006} 0.9
+} -result 1
+
+test window-4 {above VREFL at every code down to -31 gives -31} -body {
+    model::largest_code_below {-31 -30 -29} {0.9003 0.9009 0.9016} 0.9
+} -result -31
+
+test window-5 {at or below VREFL at every code up to 31 gives 31} -body {
+    model::largest_code_below {29 30 31} {0.8984 0.8991 0.8997} 0.9
+} -result 31
+
+test window-6 {a window entirely above VREFL fails} -body {
+    model::largest_code_below {2 3 4} {0.9003 0.9009 0.9016} 0.9
+} -returnCodes error -result {OUT is above 0.9 V at every code from 2 to 4}
+
+test window-7 {a window entirely below VREFL fails} -body {
+    model::largest_code_below {2 3 4} {0.8984 0.8991 0.8997} 0.9
+} -returnCodes error -result {OUT is at or below 0.9 V up to code 4, the top of the window}
+
+test window-8 {a garbled output fails} -body {
+    model::largest_code_below {0 1} {0.8995 nan} 0.9
+} -returnCodes error -result {'nan' at code '1' is not a pair of numbers}
+
+test window-9 {codes and outputs of unequal length fail} -body {
+    model::largest_code_below {0 1 2} {0.8995 0.9002} 0.9
+} -returnCodes error -result {3 codes against 2 outputs}
+
+test coefficient-1 {slope between the two ends} -body {
+    format %.4f [expr {[model::temperature_coefficient {-40 -0.1e-3} {125 0.065e-3}] * 1e6}]
+} -result 1.0000
+
+test coefficient-2 {the ends in the other order give the same slope} -body {
+    format %.4f [expr {[model::temperature_coefficient {125 0.065e-3} {-40 -0.1e-3}] * 1e6}]
+} -result 1.0000
+
+test coefficient-3 {a falling offset gives a negative slope} -body {
+    format %.4f [expr {[model::temperature_coefficient {-40 0.2e-3} {125 -0.13e-3}] * 1e6}]
+} -result -2.0000
+
+test coefficient-4 {both ends at one temperature fail} -body {
+    model::temperature_coefficient {27 0.1e-3} {27 0.2e-3}
+} -returnCodes error -result {both offsets at 27 C}
+
+test coefficient-5 {a garbled offset fails} -body {
+    model::temperature_coefficient {-40 0.1e-3} {125 x}
+} -returnCodes error -match glob -result {coefficient from*}
+
+test agreement-1 {a comparison on the fitted data is named a fit residual} -body {
+    list [model::agreement_name drift1 1] [model::agreement_name drift1 0]
+} -result {drift1_fit_residual_mv drift1_match_mv}
+
+test calibration-1 {windows at the corner's temperature, then code 0 cold and hot} -body {
+    set text [model::calibration_lines {{-1 0 1} {0 1 2} {-2 -1 0} {3 4 5}}]
+    set cold [string first "option temp=-40\n" $text]
+    set hot [string first "option temp=125\n" $text]
+    set names {}
+    foreach name {window4_5 cold1 cold4 hot1 hot4} {
+        set at [string first "wrdata $name.dat" $text]
+        lappend names [expr {$at < $cold ? "corner" : ($at < $hot ? "cold" : "hot")}]
+    }
+    list $names [regexp {alter vcode4 dc=5\ndc vlevel[^\n]*\nwrdata window4_5.dat} $text]
+} -result {{corner cold cold hot hot} 1}
+
 # ---- match
 
 test match-1 {largest difference, worst point last} -body {
@@ -271,6 +373,23 @@ test compare-1 {two run folders compared point by point} -body {
     }
     format %.3f [expr {[model::compare [file join $scratch a] [file join $scratch b] sweep] * 1e3}]
 } -result 0.400
+
+test compare-2 {errors compared at each side's own pin} -body {
+    foreach side {a b} droop {30e-6 0} shift {0 0.2e-3} {
+        set channel [open [file join $scratch $side drift.dat] w]
+        puts $channel " temp-sweep  v(out)  v(in2)"
+        foreach t {-40 40 120} {
+            set in [expr {0.9 - $droop}]
+            puts $channel " $t  [expr {$in + ($t == 120 ? $shift : 0)}]  $in"
+        }
+        close $channel
+    }
+    format %.3f [expr {[model::compare_error [file join $scratch a] [file join $scratch b] drift 2] * 1e3}]
+} -result 0.200
+
+test compare-3 {the error of another input's pin is refused} -body {
+    model::compare_error [file join $scratch a] [file join $scratch b] drift 1
+} -returnCodes error -match glob -result {no column v(in1)*}
 
 # ---- the model itself, compiled here and run at single operating points
 
