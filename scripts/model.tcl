@@ -641,8 +641,11 @@ proc model::bench {folder} {
     set behavioural [simulate $folder $parameters {}]
     set transistors [file join $folder transistors]
     figure match_mv [expr {[compare $transistors $behavioural {static1 static2 static3 static4}] * 1e3}]
-    figure tie_match_mv [expr {[compare $transistors $behavioural {single1 tie2 tie4}] * 1e3}]
-    figure code_match_mv [expr {[compare $transistors $behavioural {code_top code_bottom}] * 1e3}]
+
+    # the offsets, ties and trim step were fitted to these tables at 0.9 V
+    figure tie_fit_residual_mv [expr {[compare $transistors $behavioural {single1 tie2 tie4}] * 1e3}]
+    figure code_fit_residual_mv [expr {[compare $transistors $behavioural {code_top code_bottom}] * 1e3}]
+
     figure model_rout_ohm [output_resistance [table $behavioural output] v(out) i(vprobe)]
     set model_bandwidth [corner_frequency [table $behavioural follow] v(out) v(in1)]
     figure model_bandwidth_mhz [expr {$model_bandwidth * 1e-6}]
@@ -653,7 +656,8 @@ proc model::bench {folder} {
 
 # Full swing: each input from 0 V to VDD with the others at VDD, transistors
 # and model. The tracking range is where the error stays within 3 mV of its
-# value at 0.9 V.
+# value at 0.9 V. The model's output limits are the ends of input 1's sweep,
+# so its row is a fit residual.
 proc model::transfer {folder} {
     set vdd [number SIGNOFF_VDD]
     set extra [swing_lines $vdd {1 2 3 4}]
@@ -680,7 +684,7 @@ proc model::transfer {folder} {
             figure ${side}_track${k}_from_v [tcl::mathfunc::min {*}$tracking]
             figure ${side}_track${k}_to_v [tcl::mathfunc::max {*}$tracking]
         }
-        figure swing${k}_match_mv [expr {[compare $transistors $behavioural swing$k] * 1e3}]
+        figure [agreement_name swing$k [expr {$k == 1}]] [expr {[compare $transistors $behavioural swing$k] * 1e3}]
     }
 }
 
