@@ -607,11 +607,19 @@ proc model::osdi_file {} {
 proc model::characterise {folder extra} {
     set vdd [number SIGNOFF_VDD]
     set body "[fixture [transistor_dut]]\n.include [environment SIGNOFF_NETLIST]\n"
-    set control "[characterisation_lines][static_lines][swing_lines $vdd][ac_lines 1]$extra"
+    set control "[characterisation_lines][static_lines][swing_lines $vdd]$extra"
     set transistors [file join $folder transistors]
     file mkdir $transistors
     write_deck [file join $transistors macro.sp] "dhomax macro at fixed trim codes" $body $control
     cd_run $transistors macro.sp
+
+    # The small-signal runs have a deck of their own with OUT's level as a
+    # nodeset. At mismatch seed 1 their operating point fails from scratch
+    # without it, gmin and source stepping included, and at fast the first
+    # point of the code-end sweeps fails with it.
+    write_deck [file join $transistors small_signal.sp] "dhomax macro, small signal at codes 0" \
+        "$body\n.nodeset v(out)=0.9 v(fb)=0.9\n" [ac_lines 1]
+    cd_run $transistors small_signal.sp
     return [parameters $transistors]
 }
 
