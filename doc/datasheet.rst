@@ -293,11 +293,13 @@ equations of the design: each input with its own offset and trim, the minimum
 through the loop's finite gain and a dominant pole, supply rejection with its
 roll-off, the tie shift, soft output limits and a temperature coefficient.
 The model bench takes its parameters from DC and AC runs of the transistors at
-each corner and holds it to them over the static error sweep. The table
-comes from the model bench of the whole run named above, and the transfer and
-drift below from the records of Model records, made on the work tree of
-commit 0df40fb. Its cells differ from that run's only by the comparator
-latch's clearing device, which acts on the comparator's output alone.
+each corner and holds it to them over the static error sweep. The table, the
+transfer and the drift below come from the model bench at each corner and the
+records of Model records, all run on a clean clone of commit 75fd58e. The
+transistor runs simulate the schematic cells with the extracted dhomax_core.
+Every row of the table but the first is a transistor figure that the model
+takes as a parameter, and the first row compares the model with the
+transistors.
 
 .. list-table:: Model parameters and agreement
    :header-rows: 1
@@ -318,6 +320,10 @@ latch's clearing device, which acts on the comparator's output alone.
      - 7.90
      - 7.71
      - 7.77
+   * - output resistance at 10 Hz (Ohm)
+     - 12.0
+     - 9.82
+     - 16.4
    * - trim step (mV)
      - 0.660
      - 0.687
@@ -335,11 +341,12 @@ latch's clearing device, which acts on the comparator's output alone.
      - 0.018, 2.503
      - 0.028, 3.516
 
-Between 0.12 V and 2.96 V at typical the model stays within 1 mV of the
-transistors, and within 0.1 V of either output limit it is up to 7.1 mV off,
-because its limits bend more sharply. With the trims frozen at their 27 C codes
-the error drifts by at most 0.26 mV from -40 to 125 C. Model records gives
-both records in full.
+Around 0.9 V the model stays within 1 mV of the transistors from 0.14 to 2.94 V
+at typical, and within 0.1 V of either output limit it is up to 7.1 mV off,
+because its limits bend more sharply. With the trims frozen at the codes that
+calibration leaves at 27 C, the transistors' error drifts by at most 0.34 mV
+from -40 to 125 C, and the model's error stays within 0.26 mV of it. Model
+records gives both records in full.
 
 .. figure:: plots/model_transfer.png
 
@@ -347,8 +354,9 @@ both records in full.
 
 .. figure:: plots/model_drift.png
 
-   Error of each input from -40 to 125 C with the trims frozen at their 27 C
-   codes, model against transistors, at typical on mismatch seeds 1 and 2.
+   Error of each input from -40 to 125 C with the trims frozen at the codes
+   that calibration leaves at 27 C, model against transistors, at typical on
+   mismatch seeds 1 and 2.
 
 Comparator noise
 ----------------
@@ -449,6 +457,9 @@ Calibration leaves OUT 0 to 1 LSB below VREFL, since both searches end on the
 largest code that keeps OUT at or below VREFL. That is about -0.3 mV on
 average, inside the error budget.
 
-The model's comparator offset, its decision width and the supply threshold of
-BIAS_OK are set on the instance line, not taken from the transistors. The
-sequencer bench sets them per case.
+The model's comparator offset, its decision width and the two thresholds of
+BIAS_OK (supply and bias current) are set on the instance line, not taken from
+the transistors. The sequencer bench sets them per case. The model's output
+impedance stays at its low-frequency value, while the transistors' rises above
+a few kilohertz (0.51 kOhm at 1 MHz at typical). The model's trim step does
+not drift with temperature, and the transistors' does by about 800 ppm/K.
