@@ -457,9 +457,11 @@ Calibration leaves OUT 0 to 1 LSB below VREFL, since both searches end on the
 largest code that keeps OUT at or below VREFL. That is about -0.3 mV on
 average, inside the error budget.
 
-The model's comparator offset, its decision width and the two thresholds of
-BIAS_OK (supply and bias current) are set on the instance line, not taken from
-the transistors. The sequencer bench sets them per case. The model's output
+The model's comparator offset and its decision width are set on the
+instance line, not taken from the transistors, and the sequencer bench sets
+the offset per case. The two thresholds of BIAS_OK (supply and bias current)
+come from a run of dhomax_bias alone, at each corner in the model bench and at
+typical in the sequencer bench. The model's output
 impedance stays at its low-frequency value, while the transistors' rises above
 a few kilohertz (0.51 kOhm at 1 MHz at typical). The model's trim step does
 not drift with temperature, and the transistors' does by about 800 ppm/K.

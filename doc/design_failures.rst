@@ -419,6 +419,16 @@ Trim sweep too slow at the slow corner (fixed)
    point at codes 0, +31 and -31 agreed with it within 1 uV at typical. With
    KLU the staircase takes about 10 minutes at slow.
 
+Small-signal operating point of the model bench at mismatch seed 1 (not explained)
+   In the first clean run of the drift record (mismatch seed 1, typical),
+   every operating point of the model bench's AC runs failed gmin stepping,
+   source stepping and the transient fallback. The record of commit 0df40fb
+   had run the same seed through. A nodeset at OUT and at the loop's break
+   point (0.9 V) lets it converge. Set for the whole deck, it broke the first
+   point of the code-end sweeps at fast, so the AC runs now have a deck of
+   their own with the nodeset. The cause is not found, and the item is in the
+   pending list (model_small_signal_operating_point).
+
 Tests passed but make test failed
    With the handover tests added, ``make test`` exited 1 while every test
    passed. The test runner kept its failure count in a global variable named

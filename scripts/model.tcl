@@ -7,6 +7,7 @@
 # "name = value". Any failed simulation or unreadable table exits non-zero.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -20,15 +21,6 @@ namespace eval model {
     variable above {0.02 0.2 0.6}
     variable temperatures {-40 125}
     variable vrefl 0.9
-
-    # BIAS_OK's thresholds and the comparator's decision width, by the name of
-    # the figure that a run of the blocks alone gives and its scale to the
-    # model's unit. A parameter whose figure is absent keeps the model's default.
-    variable block_figures {
-        vdd_threshold {bias_ok_vdd_v 1.0}
-        ibias_threshold {bias_ok_ibias_ua 1e-6}
-        cmp_resolution {decision_width_uv 1e-6}
-    }
 }
 
 proc model::figure {name value} {
@@ -232,22 +224,6 @@ proc model::temperature_coefficient {first second} {
 # residual, not a match.
 proc model::agreement_name {stem fitted} {
     return [expr {$fitted ? "${stem}_fit_residual_mv" : "${stem}_match_mv"}]
-}
-
-# Model parameters from the figures of the blocks' run, for those present.
-proc model::block_parameters {figures} {
-    variable block_figures
-    set parameters [dict create]
-    dict for {parameter source} $block_figures {
-        lassign $source name scale
-        if {![dict exists $figures $name]} continue
-        set value [dict get $figures $name]
-        if {![measure::finite $value] || $value <= 0} {
-            error "figure $name is '$value', not a positive number"
-        }
-        dict set parameters $parameter [expr {$value * $scale}]
-    }
-    return $parameters
 }
 
 # Largest absolute difference between two lists of equal length.
@@ -541,21 +517,15 @@ proc model::parameters {folder} {
     dict set parameters out_low $low
     dict set parameters headroom [expr {$vdd - $high}]
 
-    set blocks [block_run $folder]
-    set parameters [dict merge $parameters [block_parameters $blocks]]
-    dict for {name value} $blocks {
-        figure $name $value
-    }
+    # BIAS_OK's thresholds from dhomax_bias alone at the same corner
+    set thresholds [blocks::bias_thresholds [file join $folder bias] [environment SIGNOFF_HEADER] \
+        [environment SIGNOFF_NETLIST] $vdd [number SIGNOFF_VDDL]]
+    figure bias_ok_vdd_v [dict get $thresholds vdd_threshold]
+    figure bias_ok_ibias_ua [expr {[dict get $thresholds ibias_threshold] * 1e6}]
+    set parameters [dict merge $parameters $thresholds]
 
     dict set parameters tnom [number SIGNOFF_TEMP]
     return $parameters
-}
-
-# Figures of a run of the blocks alone, as a dict of name and value. There is
-# no such run yet, so vdd_threshold, ibias_threshold and cmp_resolution keep
-# the model's defaults.
-proc model::block_run {folder} {
-    return [dict create]
 }
 
 # Largest difference of OUT between two run folders over the tables named.

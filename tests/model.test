@@ -194,32 +194,6 @@ test rout-8 {a table without the current fails} -body {
     model::output_resistance $table v(out) i(vprobe)
 } -returnCodes error -match glob -result {no column i(vprobe).imag*}
 
-# ---- parameters from the blocks' run
-
-test blocks-1 {each figure scaled to the model's unit} -body {
-    dict map {name value} [model::block_parameters {bias_ok_vdd_v 2.72 bias_ok_ibias_ua 2.5 decision_width_uv 80}] {
-        format %.3g $value
-    }
-} -result {vdd_threshold 2.72 ibias_threshold 2.5e-06 cmp_resolution 8e-05}
-
-test blocks-2 {an absent figure leaves the model's default} -body {
-    dict map {name value} [model::block_parameters {bias_ok_ibias_ua 1.25 other 3}] {
-        format %.3g $value
-    }
-} -result {ibias_threshold 1.25e-06}
-
-test blocks-3 {no run gives no parameters} -body {
-    model::block_parameters [model::block_run /nonexistent]
-} -result {}
-
-test blocks-4 {a garbled figure fails} -body {
-    model::block_parameters {bias_ok_vdd_v 2.7x}
-} -returnCodes error -result {figure bias_ok_vdd_v is '2.7x', not a positive number}
-
-test blocks-5 {a negative threshold fails} -body {
-    model::block_parameters {bias_ok_ibias_ua -2}
-} -returnCodes error -result {figure bias_ok_ibias_ua is '-2', not a positive number}
-
 # ---- frozen codes and drift
 
 test estimate-1 {OUT 1.4 steps above VREFL takes code -2, not the nearest -1} -body {
