@@ -1,7 +1,7 @@
 * dhomax comparator from power-up: enabled and clocked with OUT far from VREFL
 
 .include include/fixed.spice
-.param cmp_level = {vddl} clock_level = {vddl}
+.param cmp_level = {vddl} clock_level = {vddl} clock_period = 1u
 
 xdut vdd 0 vddl in1 in2 in3 in4 out ibias vrefl vrefh
 + t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0

@@ -335,15 +335,49 @@ Operating point at zero supply (fixed)
    slow then stopped with 'timestep too small' at 18.63 us, with VDD at
    2.79 V and IBIAS at 93 % of its value. A copy of that deck that saved the
    BIAS_OK detector's nodes showed S1 at 1.03 V and rising, and S1B starting
-   to fall, so the step that failed crossed the detector's regenerative snap
-   (the note on the detector's node S1 above). Why Newton diverged there was
-   not found, and the detector's snap with IBIAS still rising stays in the
-   pending list (bias_ok_snap_with_rising_ibias). With the bias in regulation
-   before the snap, as in every whole run before, the first 30 us of the slow
-   function run and of both slow static runs went through, BIAS_OK rising at
-   2.85 V on the 20 us ramp. The supply bench still starts with IBIAS and the
+   to fall, so the step that failed crossed the detector's trip. The note on
+   the detector's trip below gives the cause, and the item stays in the
+   pending list (bias_ok_snap). With the bias in regulation before the trip,
+   as in every whole run before, the first 30 us of the slow function run
+   and of both slow static runs went through, BIAS_OK rising at 2.85 V on
+   the 20 us ramp. The supply bench still starts with IBIAS and the
    references on while VDD is at 0 V, since it models a late VDD beside an
    early reference.
+
+Newton runs away at the BIAS_OK detector's trip (avoided, not fixed)
+   With the first PWL clock, the fixed-input benches' comparator clock, held
+   low, still listed a corner every half microsecond for 400 us. That cost
+   the supply bench time (307 s at typical against 52 s before), and in the
+   whole run of commit 062bd14 its slow run stopped with 'timestep too
+   small' at 930.77 us, with VDD at 2.79 V, where BIAS_OK rises. A clock
+   with no corner inside the run then stopped the fast run at 740.60 us
+   (VDD 2.67 V, its trip). With the static stop at 18.63 us above, three
+   stops fell on the same event, each with a whole solution of NaN.
+
+   A build of the kit's PSP103 source with one added line, which prints
+   every evaluation whose terminal voltages leave +-8 V or are NaN,
+   replaced the kit's model in copies of the failing deck and of a deck of
+   dhomax_bias alone (debugging decks outside the project). At the trip,
+   Newton iterates put S1B at -95 V, S1D at +80 V, NH at -47 V and NOK at
+   -142 V, in the supply deck and in dhomax_bias alone, on runs that went
+   through as well. The cause is node S1. It sits between two long current
+   sources, so near the trip its conductance is little more than C/h (14 fF
+   over a step of 0.1 to 1 us), and a step's change of VDD moves the
+   current balance by tens of nA. The first iterate of a step then moves S1
+   by volts, and the two inverters and the ratioed NOK stage amplify that
+   into tens or hundreds of volts. ngspice usually recovers. When an
+   iterate overflows a junction exponential, the solution turns NaN and the
+   restart from NaN ends the run. More capacitance on S1, S1B, S1D or NOK
+   (up to 1 pF each) did not stop the runaway iterates, and a resistor
+   from S1 to VSS large enough to do so kept BIAS_OK from rising.
+
+   The fix is a detector whose trip node has a defined conductance, and it
+   is not made yet (pending, bias_ok_snap). Until then the benches keep the
+   time points of every earlier whole run: the fixed-input benches' clock
+   has its first rise at 1 us and no further corner inside a run that needs
+   no clock, as the PULSE source had, and the supply bench then ran through
+   at all three corners (`signoff sim`, schematic cells with the extracted
+   core). That avoids the stop, it does not fix it.
 
 Pretrim operating points that do not converge (fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch

@@ -264,7 +264,7 @@ row says that it is not made yet.
        regulation once VDD passes 2 V, so the bench starts from 0 V
        everywhere. The same sources rising linearly to the end of the ramp
        stopped the static seed-1 run at slow at the BIAS_OK detector's snap,
-       which stays in the pending list (bias_ok_snap_with_rising_ibias).
+       which stays in the pending list (bias_ok_snap).
      - the operating points of the calibrating runs in the whole run named in
        the README, none of which needs gmin stepping or the fallback
    * - 26
@@ -325,3 +325,16 @@ row says that it is not made yet.
        at or below VREFL), and comparisons on fitted tables are named fit
        residuals.
      - `make model-drift` on a clean clone (Model records)
+   * - 31
+     - The first PWL clock listed its corners also in the fixed-input
+       benches, where it is held low. The supply bench took 307 s at typical
+       against 52 s, and its slow run stopped with 'timestep too small' at
+       the BIAS_OK detector's trip (930.77 us, whole run of commit 062bd14).
+       Newton iterates there reach tens to hundreds of volts, because node
+       S1 has little more than C/h of conductance near the trip.
+     - serious
+     - The fixed-input benches' clock rises first at 1 us and, in a bench
+       that needs no clock, has no further corner inside the run, as the
+       PULSE source had. That avoids the stop. A detector whose trip node has
+       a defined conductance is not made yet (pending, bias_ok_snap).
+     - supply bench at every corner in the whole run named in the README

@@ -14,12 +14,24 @@ proc slurp {path} {
     return $text
 }
 
-# corners of the clock's PWL source, as a list of time and value words
-proc clock_corners {text} {
-    if {![regexp {pwl\(([^)]*)\)} [string map {"\n+" " "} $text] -> body]} {
-        error "no pwl source"
+# corners of one clock's PWL source, as a list of time and value words
+proc clock_corners {text {cell bench_clock}} {
+    set start [string first ".subckt $cell " $text]
+    set end [string first ".ends" $text $start]
+    if {$start < 0 || $end < 0
+        || ![regexp {pwl\(([^)]*)\)} [string map {"\n+" " "} [string range $text $start $end]] -> body]} {
+        error "no pwl source in $cell"
     }
     return [regexp -all -inline {\S+} $body]
+}
+
+# corner times in seconds for a period, from the expressions in braces
+proc corner_times {corners period} {
+    set times {}
+    foreach {time value} $corners {
+        lappend times [expr [string map [list period $period u e-6 n e-9 "\{" "" "\}" ""] $time]]
+    }
+    return $times
 }
 
 test clock-1 {clock.spice is what clock.tcl types} -body {
@@ -51,6 +63,26 @@ test clock-3 {the corners rise strictly in time} -body {
     }
     set bad
 } -result 0
+
+test clock-4 {the periodic clock at 1 us has the corners of the 1 MHz clock} -body {
+    set text [slurp [file join $root benches include clock.spice]]
+    set fixed [corner_times [clock_corners $text] 1e-6]
+    set periodic [corner_times [clock_corners $text bench_clock_period] 1e-6]
+    set worst 0.0
+    foreach a $fixed b $periodic {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    list [llength $fixed] [llength $periodic] [expr {$worst < 1e-15}]
+} -result {1601 1601 1}
+
+test clock-5 {at a period of 1 s only the first rise falls inside a millisecond} -body {
+    set times [corner_times [clock_corners [slurp [file join $root benches include clock.spice]] bench_clock_period] 1.0]
+    set inside {}
+    foreach time $times {
+        if {$time < 1e-3} {lappend inside [format %.4g $time]}
+    }
+    set inside
+} -result {0 1e-06 1.002e-06}
 
 test static-1 {static.sp is what static.tcl types} -body {
     file mkdir [file join $scratch static]

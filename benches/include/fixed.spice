@@ -90,9 +90,9 @@ rt4_2 s4_2 t4_2 1k
 rt4_1 s4_1 t4_1 1k
 rt4_0 s4_0 t4_0 1k
 
-* inputs on their pins, comparator off and clock low unless a bench sets
-* cmp_level and clock_level to vddl
-.param cmp_level = 0 clock_level = 0
+* inputs on their pins, comparator off and clock stopped unless a bench sets
+* cmp_level and clock_level to vddl and clock_period to 1u
+.param cmp_level = 0 clock_level = 0 clock_period = 1
 vcal cal 0 0
 vcalsel3 calsel3 0 0
 vcalsel2 calsel2 0 0
@@ -100,7 +100,7 @@ vcalsel1 calsel1 0 0
 vcalsel0 calsel0 0 0
 vcmpen cmp_en 0 {cmp_level}
 vcmpswap cmp_swap 0 0
-xclock clock_source 0 bench_clock high={clock_level}
+xclock clock_source 0 bench_clock_period high={clock_level} period={clock_period}
 rclock clock_source clk 100
 
 * protection comparator and ADC channel
