@@ -146,15 +146,15 @@ The handover and both searches repeat for each input, 14 clocks an input.
 A trim is applied at the clock's rising edge, the latch fires at the falling
 edge 500 ns later, and the decision is read at the next rising edge. A fall of
 BIAS_OK at any time clears the trims and starts the sequence again. That makes
-68 clocks from BIAS_OK to CAL_DONE. The sequencer bench counts 77 from the
-release of RST_N, the rise of BIAS_OK included, within the 100 that the
-specification allows.
+68 clocks from BIAS_OK to CAL_DONE. The sequencer bench, which releases
+RST_N a quarter period after a clock edge, counts 76 from that release, the
+rise of BIAS_OK included, within the 100 that the specification allows.
 
 Results
 -------
 
 Every figure in this section comes from the whole sign-off run of commit
-6a667ab, made by ``.ci/run`` on a clean clone with an empty HOME in 37 minutes
+16ba02d, made by ``.ci/run`` on a clean clone with an empty HOME in 42 minutes
 on eight cores. The transistor figures simulate the extracted layout of
 dhomax_core with every other cell on its schematic, with junction areas and
 estimated wire loads. The model figures come from the
@@ -173,17 +173,17 @@ of the specification.
    * - error, moving inputs after calibration (mV)
      - ±3
      - -0.18 to 0.66
-     - no figure (run stops)
+     - -0.16 to 0.63
      - -0.22 to 0.69
    * - static error, 0.3 to 1.5 V, seeds 1 and 2 (mV)
      - ±3 (stretch ±1.5)
      - -0.40 to 0.33
-     - seed 2: -0.44 to 0.09, seed 1 stops
+     - -0.44 to 0.39
      - -0.44 to 0.40
    * - shift from one winner to a tie of two or four (mV)
      - ±2
      - -0.23 to -0.14
-     - no figure (run stops)
+     - -0.18 to -0.11
      - -0.33 to -0.19
    * - settling of a 0.5 V step to 2 mV (ns)
      - 500
@@ -235,12 +235,16 @@ The winner sits at 0.3, 0.9 and 1.5 V in the phase margin, supply rejection
 and trim rows, alone and in a four-way tie in the phase margin row. Without
 mismatch the pre-trim error of input 1 at 0.9 V is 0.03 mV, and over 40
 mismatch seeds at typical its mean ± 3 sigma is -8.54 to 6.83 mV, inside the
-trim range. The runs that stop are listed under Limitations.
+trim range.
 
 The sequencer bench drives dhomax_seq against the model, and finds no failed
 check in its cases (half-LSB boundaries of each input, comparator offsets of
 ±3.4 LSB, offsets beyond the trim range, a fall of BIAS_OK and a pulse on
-RST_N during calibration). The reset test in Icarus finds no unknown output.
+RST_N during calibration). It counts clock edges as well: CAL rises at least
+ten clocks after the later of RST_N and BIAS_OK, every trim pin reads zero
+within three clocks of BIAS_OK falling or RST_N going low, and CAL_DONE rises
+exactly two clocks after CAL falls. The model's BIAS_OK thresholds come from
+a run of dhomax_bias at typical (2.70 V and 1.44 uA). The reset test in Icarus finds no unknown output.
 Routed by the kit's stock OpenROAD flow, dhomax_seq has a worst setup slack
 of 8.15 ns and a worst hold slack of 0.13 ns over the slow and fast corners
 with a 5 % derate, with no violation, on a die of 29,587 um2 (core 18,035 um2)
@@ -446,12 +450,12 @@ sign-off run named under Results.
 Limitations
 -----------
 
-At the slow corner the function run, the static run of mismatch seed 1 and the
-tie run stop with 'timestep too small' during calibration (at 47, 54 and
-42 us), so those rows have no slow figure. The stop follows no single cell and
-is not the solver's (Design failures, Benches). The static run of seed 2 at
-slow calibrates and meets its row, and the tie runs of both mismatch seeds at
-slow get through outside CI (Crossings).
+At BIAS_OK's trip, Newton iterates in ngspice run away to tens of volts on
+the detector's internal nodes, because its comparison node has little more
+than its capacitance to hold it near the trip. ngspice usually recovers, but
+three runs have stopped there, and the benches keep the time points with
+which every whole run has gone through (Design failures, Benches). A
+detector whose trip node has a defined conductance is not made yet.
 
 Calibration leaves OUT 0 to 1 LSB below VREFL, since both searches end on the
 largest code that keeps OUT at or below VREFL. That is about -0.3 mV on
@@ -459,9 +463,13 @@ average, inside the error budget.
 
 The model's comparator offset and its decision width are set on the
 instance line, not taken from the transistors, and the sequencer bench sets
-the offset per case. The two thresholds of BIAS_OK (supply and bias current)
-come from a run of dhomax_bias alone, at each corner in the model bench and at
-typical in the sequencer bench. The model's output
+the offset per case. A noiseless transient of the comparator decides
+correctly down to 0.1 uV, so only noise sets the width, and the noise is an
+estimate from .noise. The two thresholds of BIAS_OK (supply and bias
+current) come from a run of dhomax_bias alone, at each corner in the model
+bench and at typical in the sequencer bench. The model bench's small-signal
+runs start from a nodeset of 0.9 V at OUT, without which their operating
+point at mismatch seed 1 failed, for a reason not yet found. The model's output
 impedance stays at its low-frequency value, while the transistors' rises above
 a few kilohertz (0.51 kOhm at 1 MHz at typical). The model's trim step does
 not drift with temperature, and the transistors' does by about 800 ppm/K.

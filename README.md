@@ -45,39 +45,36 @@ it rises, so that the trim DACs' bias lines have settled before the first search
 
 ## Results
 
-Figures are from the whole `.ci/run` of commit 6a667ab on a clean clone with an
-empty HOME, on 25 December, which took 37 minutes on eight cores and exited 0
-with `SIGNOFF OPEN dhomax` (only the three slow-corner stops below are open) and
-`SIGNOFF PASS dhomax_core`. The figures equal those of the whole run of commit
-87ac25a, the first with the latch's clearing device, and those of the
-earlier whole runs of commits 702c95a and 26f1307, before the model, the
-sequencer's checks and the latch's clearing device came in. dhomax_core is drawn (3895 um2,
-doc/dhomax_core_layout.png) and every row simulates its extracted netlist; the
-other cells are schematics with estimated wire loads. So settling and both supply
-rejection rows are on the extracted core. The corners are typical (tt, 3.3 V,
-27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V,
-125 C, bcs). The list of open items, with their best figures, is signoff/pending,
-and doc/bench_times.rst gives each bench's time. The short benches were also run
-at nine crossings of process, supply, temperature and passives, and the tie bench
-on both mismatch seeds, outside CI and on the cells before the latch's clearing
-device (doc/crossings.rst): every row was met at
-every crossing, and eight of the nine tie runs gave -0.47 to 0.11 mV (the fast run
-of seed 2 stopped at 78 us).
+Figures are from the whole `.ci/run` of commit 16ba02d on a clean clone under a
+folder with capitals, with an empty HOME, on 25 December, which took 42 minutes
+(2531 s) on eight cores and exited 0 with `SIGNOFF PASS dhomax` and `SIGNOFF
+PASS dhomax_core`. dhomax_core is drawn (3895 um2, doc/dhomax_core_layout.png)
+and every row simulates its extracted netlist; the other cells are schematics
+with estimated wire loads. So settling and both supply rejection rows are on
+the extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 C, bcs). Every
+calibrating run at every corner and on both mismatch seeds ran through, and
+none of their operating points needed gmin stepping. The open items, none of
+them a row, are in signoff/pending, and doc/bench_times.rst gives each bench's
+time. The short benches were also run at nine crossings of process, supply,
+temperature and passives, and the tie bench on both mismatch seeds, outside CI
+and on older cells and benches (doc/crossings.rst).
 
-Every calibrating run at typical and fast, and the static run of seed 2 at slow,
-ran through, although the operating point of that slow run failed gmin and source
-stepping and was found only by ngspice's transient fallback (listed in
-signoff/pending). The slow function, tie and seed-1 static runs still stop with
-'timestep too small' during calibration, so those three rows have no slow figure
-and are open (Design failures, Benches).
+The slow-corner stops of earlier runs came from ngspice 45's PULSE source, which
+can lose the end of a clock edge as a breakpoint; every bench clock is now a PWL
+source with each corner listed. The bench's bias current, references and
+sensors now come up with VDD, which removed the failed operating point at slow.
+Newton iterates still run away at BIAS_OK's trip, and the benches keep the time
+points with which every whole run has got through it (Design failures, Benches;
+pending, bias_ok_snap).
 
 | Row | Limit | Figure | Corners with a figure |
 |---|---|---|---|
 | function_tt | -3 to 3 mV | -0.18 to 0.66 mV | tt |
-| function | -3 to 3 mV | -0.18 to 0.66 mV (tt), -0.22 to 0.69 mV (fast) | tt, fast; slow stops at 47 us |
+| function | -3 to 3 mV | -0.18 to 0.66 mV (tt), -0.16 to 0.63 mV (slow), -0.22 to 0.69 mV (fast) | all |
 | power | at most 0.6 mW | 0.289 mW | tt |
-| error (stretch 1.5 mV) | -3 to 3 mV | -0.44 to 0.40 mV | tt and fast on both seeds, slow on seed 2; slow seed 1 stops at 54 us |
-| tie_shift | -2 to 2 mV | -0.23 to -0.14 mV (tt), -0.33 to -0.19 mV (fast) | tt, fast; slow stops at 42 us |
+| error (stretch 1.5 mV) | -3 to 3 mV | -0.44 to 0.40 mV | all, both seeds |
+| tie_shift | -2 to 2 mV | -0.23 to -0.14 mV (tt), -0.18 to -0.11 mV (slow), -0.33 to -0.19 mV (fast) | all |
 | pretrim_error (stretch, no limit) | | mean ± 3 sigma over 40 seeds: -8.54 to 6.83 mV | tt |
 | settling | at most 500 ns | 217 to 263 ns | all |
 | phase_margin | at least 55 deg | 64.8 to 82.0 deg | all, winner at 0.3, 0.9 and 1.5 V, alone and tied |
@@ -87,13 +84,13 @@ and are open (Design failures, Benches).
 | trim_step | at most 1 mV | 0.64 to 0.69 mV | all |
 | late_supply_threshold | at most 2.9 V | 2.67 to 2.79 V | all |
 | late_supply_low | at most 0.3 V | under 1 uV | all |
-| late_supply_shift | -1 to 1 mV | -0.018 to 0.0002 mV | all |
+| late_supply_shift | -1 to 1 mV | -0.018 to 0.008 mV | all |
 | comparator_startup | no wrong decision | 0 wrong of 18 | all |
 | core_error (dhomax_core alone) | -3 to 3 mV | within 0.04 mV | all |
 | core_area (dhomax_core alone) | at most 10000 um2 | 3895 um2 | drawn |
 | model_match | at most 1 mV | 0.30 to 0.41 mV | all |
 | sequencer_bench | no failed check | 0 failed | judged once, around the model |
-| calibration_cycles | at most 100 | 77 | judged once, around the model |
+| calibration_cycles | at most 100 | 76 | judged once, around the model, BIAS_OK thresholds from dhomax_bias at typical |
 | sequencer_reset | no unknown output | 0 unknown | Icarus |
 | sequencer_setup_slack | at least 0 | 8.15 ns | slow and fast cells, 5 % derate |
 | sequencer_hold_slack | at least 0 | 0.13 ns | slow and fast cells, 5 % derate |
@@ -106,15 +103,18 @@ the reset test in Icarus, and the kit's stock OpenROAD flow at the standard
 cells' slow and fast corners. Routed, dhomax_seq takes a die of 29,587 um2
 (core 18,035 um2) with 497 cells, 54 of them flip-flops.
 
-The calibration took 77 clock cycles at typical and 76 at fast from RST_N release,
-BIAS_OK's wait included, and left all codes at zero without mismatch. With
-mismatch it left codes from -5 to 1. The core passes DRC and LVS, and the
-project's own rule script measures 5.1 um as the worst LU.b distance (limit
-20 um) and no wide-metal spacing violation. All four planted faults were caught:
-the VBP diode typed ten times too wide fails settling, trim bit 2's source drawn
-as one unit in place of four moves the model's trim step and fails model_match,
-the mirror diode's missing drain strap fails LVS, and the exchanged search that
-keeps the comparator's decision as it comes fails the sequencer bench.
+In the function bench the calibration took 77 clock cycles at typical, 80 at
+slow and 76 at fast from RST_N release, BIAS_OK's wait included, and left all
+codes at zero without mismatch. With mismatch it left codes from -5 to 1. The
+core passes DRC and LVS, and the project's own rule script measures 5.1 um as
+the worst LU.b distance (limit 20 um) and no wide-metal spacing violation. All
+six planted faults were caught: the VBP diode typed ten times too wide fails
+settling, trim bit 2's source drawn as one unit in place of four moves the
+model's trim step and fails model_match, the mirror diode's missing drain strap
+fails LVS, and three sequencer slips fail the sequencer bench (the exchanged
+search that keeps the comparator's decision as it comes, 40 failed checks; one
+settle clock after BIAS_OK in place of eight, 12; no trim clear when BIAS_OK
+falls, 1).
 
 doc/datasheet.rst describes the macro, its pins and calibration, and gives the
 results at each corner with plots, the model, the comparator's noise estimate
