@@ -1,6 +1,22 @@
 #!/usr/bin/env tclsh
 # Types out benches/include/clock.spice: tclsh benches/include/clock.tcl > benches/include/clock.spice
 
+# the PWL source, a few corners a line
+proc puts_source {corners per_line} {
+    set line "vclock out ref pwl("
+    set count 0
+    foreach corner $corners {
+        if {$count == $per_line} {
+            puts $line
+            set line "+"
+            set count 0
+        }
+        append line [expr {[string index $line end] eq "(" ? "" : " "}] $corner
+        incr count
+    }
+    puts "$line)"
+}
+
 set periods 400
 set rise 0.002
 set high_end 0.5
@@ -20,18 +36,7 @@ for {set k 1} {$k <= $periods} {incr k} {
     lappend corners "${k}u 0" "[expr {$k + $rise}]u {high}" \
         "[expr {$k + $high_end}]u {high}" "[expr {$k + $high_end + $rise}]u 0"
 }
-set line "vclock out ref pwl("
-set count 0
-foreach corner $corners {
-    if {$count == 6} {
-        puts $line
-        set line "+"
-        set count 0
-    }
-    append line [expr {[string index $line end] eq "(" ? "" : " "}] $corner
-    incr count
-}
-puts "$line)"
+puts_source $corners 6
 puts ".ends"
 puts ""
 puts "* First rise at 1 us, then one a period. A bench that needs no clock sets a"
@@ -42,16 +47,5 @@ for {set k 0} {$k < $periods} {incr k} {
     lappend corners "{1u+$k*period} 0" "{1u+$k*period+2n} {high}" \
         "{1u+$k.5*period} {high}" "{1u+$k.5*period+2n} 0"
 }
-set line "vclock out ref pwl("
-set count 0
-foreach corner $corners {
-    if {$count == 4} {
-        puts $line
-        set line "+"
-        set count 0
-    }
-    append line [expr {[string index $line end] eq "(" ? "" : " "}] $corner
-    incr count
-}
-puts "$line)"
+puts_source $corners 4
 puts ".ends"
