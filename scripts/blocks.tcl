@@ -44,8 +44,8 @@ proc blocks::log_error {text} {
 }
 
 # Runs a deck in its own folder. ngspice's exit status misses some failures,
-# so its log is searched as well.
-proc blocks::run {deck} {
+# so its log is searched as well, by blocks::log_error or the caller's own scan.
+proc blocks::run {deck {scan blocks::log_error}} {
     set log [file rootname $deck].log
     set here [pwd]
     cd [file dirname $deck]
@@ -54,7 +54,7 @@ proc blocks::run {deck} {
     if {$status} {
         error "ngspice [file tail $deck] failed ($message), see $log"
     }
-    set line [log_error [measure::read_text $log]]
+    set line [$scan [measure::read_text $log]]
     if {$line ne {}} {
         error "ngspice [file tail $deck]: '$line' in $log"
     }

@@ -408,18 +408,9 @@ proc sequencer::simulate {case folder root model thresholds} {
     variable stop
     set name [dict get $case name]
     set deck [deck $case $folder $root $model $thresholds]
-    set log [file join $folder $name.log]
     file delete -force [file join $folder $name.dat]
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-    cd $here
-    if {$code} {
-        error "case $name: ngspice failed ($message), see $log"
-    }
-    set line [log_error [measure::read_text $log]]
-    if {$line ne {}} {
-        error "case $name: $line (see $log)"
+    if {[catch {blocks::run $deck sequencer::log_error} message]} {
+        error "case $name: $message"
     }
     set table [measure::read_table [file join $folder $name.dat]]
     set times [measure::column $table time]
