@@ -66,10 +66,14 @@ build/layout/dhomax_core.gds: layout/dhomax_core.tcl layout/extblock.py
 	@test -s $@ || { cat build/layout/dhomax_core.log; echo "Magic wrote no $@"; exit 1; }
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
-layout-png: doc/dhomax_core_layout.png
+layout-png: doc/dhomax_core_layout.png doc/dhomax_core_placement.rst
 
 doc/dhomax_core_layout.png: build/layout/dhomax_core.gds layout/layout_png.py
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@
+
+# the layout script writes its placement table beside the GDS
+doc/dhomax_core_placement.rst: build/layout/dhomax_core.gds
+	cp build/layout/dhomax_core_placement.rst $@
 
 # short benches at the crossings, outside CI, recorded in doc/crossings.rst
 CROSSINGS := ss_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs shifter

@@ -11,7 +11,10 @@ view.load_layout(gds, True)
 view.load_layer_props(tech)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1000, 620, 0, 0, 0, db.DBox(), False)
+box = view.cellview(0).cell.dbbox()
+height = 900
+width = int(round(height * box.width() / box.height() * 1.05))
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 
 # mark the image as generated, in a tEXt chunk after the header
 with open(png, "rb") as image:

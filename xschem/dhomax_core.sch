@@ -76,33 +76,33 @@ C {lab_pin.sym} 780 -210 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 740 -180 0 0 {name=l42 lab=VCLAMP}
 C {lab_pin.sym} 780 -150 0 1 {name=l43 lab=A4}
 C {lab_pin.sym} 780 -180 0 1 {name=l44 lab=VSS}
-T {branch mirrors} -240 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 20 0 0 {name=Mdiode l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {branch mirrors and diode, two 1 um fingers each} -240 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 20 0 0 {name=Mdiode l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -10 0 1 {name=l45 lab=A0}
 C {lab_pin.sym} -220 20 0 0 {name=l46 lab=A0}
 C {lab_pin.sym} -180 50 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} -180 20 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 20 0 0 {name=Mmir1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 20 0 0 {name=Mmir1 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -10 0 1 {name=l49 lab=A1}
 C {lab_pin.sym} 20 20 0 0 {name=l50 lab=A0}
 C {lab_pin.sym} 60 50 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 60 20 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 20 0 0 {name=Mmir2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 20 0 0 {name=Mmir2 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -10 0 1 {name=l53 lab=A2}
 C {lab_pin.sym} 260 20 0 0 {name=l54 lab=A0}
 C {lab_pin.sym} 300 50 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 300 20 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 20 0 0 {name=Mmir3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 20 0 0 {name=Mmir3 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -10 0 1 {name=l57 lab=A3}
 C {lab_pin.sym} 500 20 0 0 {name=l58 lab=A0}
 C {lab_pin.sym} 540 50 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 540 20 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 20 0 0 {name=Mmir4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 20 0 0 {name=Mmir4 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -10 0 1 {name=l61 lab=A4}
 C {lab_pin.sym} 740 20 0 0 {name=l62 lab=A0}
 C {lab_pin.sym} 780 50 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 780 20 0 1 {name=l64 lab=VSS}
-T {MCSAL, 25 diode fingers each} 40 140 0 0 0.25 0.25 {}
+T {MCSAL, 25 fingers of 2 um} 40 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 220 0 0 {name=Msel1 l=2u w=50u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 190 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 20 220 0 0 {name=l66 lab=A1}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 780 190 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} 740 220 0 0 {name=l78 lab=A4}
 C {lab_pin.sym} 780 250 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 780 220 0 1 {name=l80 lab=VSS}
-T {Each MCSAL device is 25 copies of the mirror diode for 25 times its current, so a winning branch node sits exactly at the diode voltage.} -240 310 0 0 0.2 0.2 {}
-T {The branch mirror then sees the drain-source voltage of its diode and copies exactly, which is why ties barely move the output.} -240 335 0 0 0.2 0.2 {}
+T {Each MCSAL device has 25 times the diode's width for 25 times its current, so a winning branch node sits at the diode voltage. The diode's 1 um fingers, which let the layout split every mirror about it, sit 9 mV lower at tt.} -240 310 0 0 0.2 0.2 {}
+T {The branch mirror then sees nearly its diode's drain-source voltage and copies it closely, which is why ties barely move the output.} -240 335 0 0 0.2 0.2 {}
 T {Miller 0.8 pF, nulling about 12 kOhm} 1000 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=Rz1 w=1u l=45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -210 0 1 {name=l81 lab=A1}
