@@ -109,6 +109,12 @@ crossings-tie: all
 rules: layout
 	tclsh scripts/rules.tcl build/layout/dhomax_core.gds dhomax_core
 
+# gate and branch-node coupling of the core, on the netlist that `make check` extracts;
+# COUPLING_RST=FILE also writes the tables for the documents
+.PHONY: coupling
+coupling:
+	tclsh scripts/coupling.tcl $(if $(COUPLING_RST),-rst $(COUPLING_RST)) build/signoff/dhomax_core/netlists/dhomax_core.spice
+
 # the Verilog-A model, the sequencer's bench around it, and the sequencer's flow
 include model/model.mk
 include benches/sequencer/sequencer.mk

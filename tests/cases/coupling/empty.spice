@@ -1,0 +1,1 @@
+* an extraction that wrote nothing

@@ -1,0 +1,12 @@
+* no net a3
+.subckt dhomax_core VDD VSS G1 G2 G3 G4 OUT FB VBP VCLAMP
+X0 a0 a1 VSS rppd l=45u w=1u
+X2 a4 a2 VSS rppd l=45u w=1u
+C0 G1 FB 1.0f
+C1 G2 FB 1.0f
+C2 G3 FB 1.0f
+C3 G4 FB 1.0f
+C4 a1 a0 1.0f
+C5 a2 a0 1.0f
+C7 a4 a0 1.0f
+.ends dhomax_core

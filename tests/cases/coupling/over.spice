@@ -1,0 +1,15 @@
+* gates at a ratio of 1.51, branch nodes at 1.49
+.subckt dhomax_core VDD VSS G1 G2 G3 G4 OUT FB VBP VCLAMP
+X0 a0 a1 VSS rppd l=45u w=1u
+X1 a2 a3 VSS rppd l=45u w=1u
+X2 a4 z4 VSS rppd l=45u w=1u
+C0 G1 FB 1.0f
+C1 G2 FB 1.2f
+C2 G3 FB 1.0f
+C3 G3 OUT 0.51f
+C4 G4 FB 1.1f
+C5 a1 a0 1.0f
+C6 a2 a0 1.49f
+C7 a3 a0 1.2f
+C8 a4 a0 1.3f
+.ends dhomax_core
