@@ -7,8 +7,10 @@ worked by hand, cases 11 to 13 of a second reading of the architecture,
 cases 14 to 18 of a review of the first whole sign-off run, case 19 of
 the bench times that followed it, cases 20 to 22 of the model, the
 sequencer's bench and the datasheet records, together with the latch finding
-of the pretrim investigation (case 23), and cases 24 onward of a review of
-the slow-corner stops, the sequencer bench and the model's parameters. Each
+of the pretrim investigation (case 23), cases 24 to 31 of a review of
+the slow-corner stops, the sequencer bench and the model's parameters, and
+cases 32 onward of a review of the core's layout script, GDS and extracted
+netlist. Each
 row gives the failing case, the fix that went into the design and the run that
 shows it. No limit was eased for any of them. A run named here exists unless the
 row says that it is not made yet.
@@ -338,3 +340,58 @@ row says that it is not made yet.
        PULSE source had. That avoids the stop. A detector whose trip node has
        a defined conductance is not made yet (pending, bias_ok_snap).
      - supply bench at every corner in the whole run named in the README
+   * - 32
+     - The mirror diode was matched to no branch. It sat alone between
+       substrate bars with no poly beside it, the mirrors 3.6 and 7.2 um
+       above and below it among MCSAL fingers, and each MCSAL device's halves
+       of 12 and 13 fingers put its centroid 1.27 um off its mirror. About
+       0.29 mV of offset a kelvin between a mirror and the diode appeared
+       after calibration.
+     - serious
+     - Every mirror is two 1 um fingers in rows symmetric about the diode's,
+       each in the middle of half its MCSAL device, and the diode's fingers
+       sit among dummies drawn like MCSAL fingers. The 25th MCSAL finger is
+       split into two 1 um end fingers placed point-symmetrically. Diode and
+       mirrors are two 1 um fingers in the schematic as well (Core layout,
+       Mirror cluster).
+     - the layout script's placement table, and DRC, LVS and the core rows of
+       the whole run named in the README
+   * - 33
+     - The input array sat 0.62 um from the left edge of its n-well and
+       22.6 um from the right, with one dummy finger at each end, and its
+       second moments ran from 2.4 um2 (G4) to 154.7 um2 (G1), so a curved
+       gradient moved G1 against FB most.
+     - serious
+     - Three rows of six two-finger places, each input's units point-mirrored
+       between the outer rows and FB at the ends of the middle row, two dummy
+       fingers at each row end, centred across the well with 11.8 um each
+       side. Second moments 44.6 to 59.9 um2, FB 48.1 um2.
+     - the layout script's placement table (Core layout, Input array)
+   * - 34
+     - The FB bus ran 0.3 um from G4's, 6.20 fF from G4 to FB and OUT against
+       1.09 to 1.17 fF on G1 to G3, a small positive feedback on one input.
+       A0 ran beside A1 only, 3.69 fF against 0.54 to 1.27 fF on A2 to A4.
+     - minor
+     - A VDD line between the FB bus and the inputs' buses, the branch nodes
+       taken down at the array's sides and A0 alone on its centre line. Every
+       input now has under 1 fF to FB and OUT, and the branch nodes 0.42 to
+       0.46 fF to A0.
+     - `make coupling` on the core's extraction in the whole run named in the
+       README (Core layout, Matched coupling)
+   * - 35
+     - The step, loop and rejection benches made only input 1 the winner,
+       the branch with the least node capacitance and no FB coupling.
+     - minor
+     - The three benches run every input in turn as the winner, and their
+       rows take the worst.
+     - step, loop and psrr benches at every corner in the whole run named in
+       the README
+   * - 36
+     - No guard ring. The one n-well tie lay beyond the PMOS rows, and the
+       clamps' N+ at VDD stood 1.52 um from the n-well with no p+ between.
+     - minor
+     - A p+ ring round the NMOS block, with a bar between the cluster and the
+       clamps, and an n+ ring inside the n-well's edge, with two tie bars
+       beside the input array for LU.a.
+     - DRC and LVS of the core's sign-off and `make rules` (LU.b 17.7 um) in
+       the whole run named in the README
