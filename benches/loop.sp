@@ -16,8 +16,10 @@ vsource2 src2 0 0.9
 vsource3 src3 0 0.9
 vsource4 src4 0 0.9
 
-* Input 1 wins at 0.3, 0.9 and 1.5 V, alone with the others 0.6 V above and
-* then in a four-way tie. Each case takes a voltage and a current injection.
+* Each input in turn wins at 0.3, 0.9 and 1.5 V with the others 0.6 V above
+* (loop_single_LEVEL_wK), then all four tie at that level (loop_tie_LEVEL).
+* A tie is the same circuit whichever input is named, so it runs once. Each
+* case takes a voltage and a current injection.
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,16 +27,24 @@ set wr_vecnames
 option numdgt=12
 
 * one winner at 0.3 V
-alter vtian acmag=1
-alter itian acmag=0
-ac dec 20 1 1g
-wrdata loop_single_low_voltage.dat v(out) v(fb)
-alter vtian acmag=0
-alter itian acmag=1
-ac dec 20 1 1g
-wrdata loop_single_low_current.dat i(vtian)
+foreach k 1 2 3 4
+  alter vsource1 dc=0.9
+  alter vsource2 dc=0.9
+  alter vsource3 dc=0.9
+  alter vsource4 dc=0.9
+  alter vsource$k dc=0.3
+  alter vtian acmag=1
+  alter itian acmag=0
+  ac dec 20 1 1g
+  wrdata loop_single_low_w{$k}_voltage.dat v(out) v(fb)
+  alter vtian acmag=0
+  alter itian acmag=1
+  ac dec 20 1 1g
+  wrdata loop_single_low_w{$k}_current.dat i(vtian)
+end
 
 * four-way tie at 0.3 V
+alter vsource1 dc=0.3
 alter vsource2 dc=0.3
 alter vsource3 dc=0.3
 alter vsource4 dc=0.3
@@ -48,20 +58,24 @@ ac dec 20 1 1g
 wrdata loop_tie_low_current.dat i(vtian)
 
 * one winner at 0.9 V
-alter vsource1 dc=0.9
-alter vsource2 dc=1.5
-alter vsource3 dc=1.5
-alter vsource4 dc=1.5
-alter vtian acmag=1
-alter itian acmag=0
-ac dec 20 1 1g
-wrdata loop_single_middle_voltage.dat v(out) v(fb)
-alter vtian acmag=0
-alter itian acmag=1
-ac dec 20 1 1g
-wrdata loop_single_middle_current.dat i(vtian)
+foreach k 1 2 3 4
+  alter vsource1 dc=1.5
+  alter vsource2 dc=1.5
+  alter vsource3 dc=1.5
+  alter vsource4 dc=1.5
+  alter vsource$k dc=0.9
+  alter vtian acmag=1
+  alter itian acmag=0
+  ac dec 20 1 1g
+  wrdata loop_single_middle_w{$k}_voltage.dat v(out) v(fb)
+  alter vtian acmag=0
+  alter itian acmag=1
+  ac dec 20 1 1g
+  wrdata loop_single_middle_w{$k}_current.dat i(vtian)
+end
 
 * four-way tie at 0.9 V
+alter vsource1 dc=0.9
 alter vsource2 dc=0.9
 alter vsource3 dc=0.9
 alter vsource4 dc=0.9
@@ -75,20 +89,24 @@ ac dec 20 1 1g
 wrdata loop_tie_middle_current.dat i(vtian)
 
 * one winner at 1.5 V
-alter vsource1 dc=1.5
-alter vsource2 dc=2.1
-alter vsource3 dc=2.1
-alter vsource4 dc=2.1
-alter vtian acmag=1
-alter itian acmag=0
-ac dec 20 1 1g
-wrdata loop_single_high_voltage.dat v(out) v(fb)
-alter vtian acmag=0
-alter itian acmag=1
-ac dec 20 1 1g
-wrdata loop_single_high_current.dat i(vtian)
+foreach k 1 2 3 4
+  alter vsource1 dc=2.1
+  alter vsource2 dc=2.1
+  alter vsource3 dc=2.1
+  alter vsource4 dc=2.1
+  alter vsource$k dc=1.5
+  alter vtian acmag=1
+  alter itian acmag=0
+  ac dec 20 1 1g
+  wrdata loop_single_high_w{$k}_voltage.dat v(out) v(fb)
+  alter vtian acmag=0
+  alter itian acmag=1
+  ac dec 20 1 1g
+  wrdata loop_single_high_w{$k}_current.dat i(vtian)
+end
 
 * four-way tie at 1.5 V
+alter vsource1 dc=1.5
 alter vsource2 dc=1.5
 alter vsource3 dc=1.5
 alter vsource4 dc=1.5

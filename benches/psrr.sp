@@ -1,4 +1,4 @@
-* dhomax supply rejection: AC ripple on VDD, winner at 0.3, 0.9 and 1.5 V
+* dhomax supply rejection: AC ripple on VDD, each input in turn the winner at 0.3, 0.9 and 1.5 V
 
 .include include/fixed.spice
 
@@ -12,6 +12,7 @@ vsource2 src2 0 0.9
 vsource3 src3 0 0.9
 vsource4 src4 0 0.9
 
+* input k wins in psrr_LEVEL_wK.dat, the others 0.6 V above
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,21 +20,34 @@ set wr_vecnames
 option numdgt=12
 alter vsupply acmag=1
 
-ac dec 10 10 10meg
-wrdata psrr_low.dat v(out)
+foreach k 1 2 3 4
+  alter vsource1 dc=0.9
+  alter vsource2 dc=0.9
+  alter vsource3 dc=0.9
+  alter vsource4 dc=0.9
+  alter vsource$k dc=0.3
+  ac dec 10 10 10meg
+  wrdata psrr_low_w{$k}.dat v(out)
+end
 
-alter vsource1 dc=0.9
-alter vsource2 dc=1.5
-alter vsource3 dc=1.5
-alter vsource4 dc=1.5
-ac dec 10 10 10meg
-wrdata psrr_middle.dat v(out)
+foreach k 1 2 3 4
+  alter vsource1 dc=1.5
+  alter vsource2 dc=1.5
+  alter vsource3 dc=1.5
+  alter vsource4 dc=1.5
+  alter vsource$k dc=0.9
+  ac dec 10 10 10meg
+  wrdata psrr_middle_w{$k}.dat v(out)
+end
 
-alter vsource1 dc=1.5
-alter vsource2 dc=2.1
-alter vsource3 dc=2.1
-alter vsource4 dc=2.1
-ac dec 10 10 10meg
-wrdata psrr_high.dat v(out)
+foreach k 1 2 3 4
+  alter vsource1 dc=2.1
+  alter vsource2 dc=2.1
+  alter vsource3 dc=2.1
+  alter vsource4 dc=2.1
+  alter vsource$k dc=1.5
+  ac dec 10 10 10meg
+  wrdata psrr_high_w{$k}.dat v(out)
+end
 .endc
 .end

@@ -452,7 +452,7 @@ proc plots::step_plot {run commit work out} {
     foreach corner $corners type {1 2 3} {
         set folder [file join $run spec step $corner]
         lappend folders $folder
-        set table [measure::read_table [file join $folder step.dat]]
+        set table [measure::read_table [file join $folder step_1.dat]]
         set times [measure::column $table time]
         set source [measure::column $table v(src1)]
         set output [measure::column $table v(out)]
@@ -490,8 +490,8 @@ proc plots::loop_plot {run commit work out} {
     foreach corner $corners type {1 2 3} {
         set folder [file join $run spec loop $corner]
         lappend folders $folder
-        set voltage [measure::read_table [file join $folder loop_single_middle_voltage.dat]]
-        set current [measure::read_table [file join $folder loop_single_middle_current.dat]]
+        set voltage [measure::read_table [file join $folder loop_single_middle_w1_voltage.dat]]
+        set current [measure::read_table [file join $folder loop_single_middle_w1_current.dat]]
         set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
         lassign [measure::phase_margin $loop] unity margin
         set path [write_rows [file join $work loop_$corner.dat] [bode $loop]]
@@ -527,7 +527,7 @@ proc plots::psrr_plot {run commit work out} {
         set folder [file join $run spec psrr $corner]
         lappend folders $folder
         set amplitude [supply_amplitude [file join $folder run.sp]]
-        set table [measure::read_table [file join $folder psrr_middle.dat]]
+        set table [measure::read_table [file join $folder psrr_middle_w1.dat]]
         set path [write_rows [file join $work psrr_$corner.dat] [rejection $table $amplitude]]
         lappend lines "'$path' using 1:2 with lines lt $type title '$corner'"
     }

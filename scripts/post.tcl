@@ -189,38 +189,111 @@ proc post::step_starts {times source} {
     return [list $down $up]
 }
 
-proc post::step {folder} {
-    set table [measure::read_table [file join $folder step.dat]]
+# Settling times {down up} of one run with the given input the winner. The
+# other sources must stay above the winner's, and OUT must follow the step, so
+# that a run with the wrong winner cannot pass as settled.
+proc post::step_settling {table winner} {
     set times [measure::column $table time]
-    set source [measure::column $table v(src1)]
+    set source [measure::column $table v(src$winner)]
+    set top [tcl::mathfunc::max {*}$source]
+    foreach other {1 2 3 4} {
+        if {$other != $winner && [tcl::mathfunc::min {*}[measure::column $table v(src$other)]] <= $top} {
+            error "input $other comes down to the winner's level"
+        }
+    }
+
     set out [measure::column $table v(out)]
     lassign [step_starts $times $source] down_start up_start
     # final value at the end of each 10 us plateau
-    set down_final [measure::value_at $times $out [expr {$up_start - 10e-9}]]
+    set down_end [expr {$up_start - 10e-9}]
+    set down_final [measure::value_at $times $out $down_end]
     set up_final [measure::value_at $times $out [lindex $times end]]
-    figure settle_ns [expr {[measure::settle_time $times $out $down_start $down_final 2e-3 [expr {$up_start - 10e-9}]] * 1e9}]
-    figure settle_ns [expr {[measure::settle_time $times $out $up_start $up_final 2e-3] * 1e9}]
+    if {$up_final - $down_final < 0.4} {
+        error [format "OUT moves %.3f V with the 0.5 V step" [expr {$up_final - $down_final}]]
+    }
+    return [list [measure::settle_time $times $out $down_start $down_final 2e-3 $down_end] \
+        [measure::settle_time $times $out $up_start $up_final 2e-3]]
+}
+
+proc post::step {folder} {
+    set downs {}
+    set ups {}
+    foreach winner {1 2 3 4} {
+        set name step_$winner.dat
+        set table [measure::read_table [file join $folder $name]]
+        if {[catch {step_settling $table $winner} settling]} {
+            error "$name: $settling"
+        }
+        lassign $settling down up
+        figure settle_down_w${winner}_ns [expr {$down * 1e9}]
+        figure settle_up_w${winner}_ns [expr {$up * 1e9}]
+        lappend downs $down
+        lappend ups $up
+    }
+    figure settle_ns [expr {[tcl::mathfunc::max {*}$downs] * 1e9}]
+    figure settle_ns [expr {[tcl::mathfunc::max {*}$ups] * 1e9}]
+}
+
+# Frequencies of every table of a bench must be those of its first
+proc post::same_grid {grid_name table name} {
+    upvar 1 $grid_name grid
+    set frequency [measure::column $table frequency]
+    if {$grid eq {}} {
+        set grid $frequency
+    } elseif {$frequency ne $grid} {
+        error "$name has other frequencies than the first case"
+    }
+}
+
+# {unity margin} of one case, from its voltage and current injections
+proc post::loop_case {folder name grid_name} {
+    upvar 1 $grid_name grid
+    set voltage [measure::read_table [file join $folder loop_${name}_voltage.dat]]
+    set current [measure::read_table [file join $folder loop_${name}_current.dat]]
+    same_grid grid $voltage loop_${name}_voltage.dat
+    set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
+    if {[catch {measure::phase_margin $loop} result]} {
+        error "loop_$name: $result"
+    }
+    return $result
 }
 
 proc post::loop {folder} {
+    set grid {}
     foreach level {low middle high} {
-        foreach case {single tie} {
-            set voltage [measure::read_table [file join $folder loop_${case}_${level}_voltage.dat]]
-            set current [measure::read_table [file join $folder loop_${case}_${level}_current.dat]]
-            set loop [measure::tian_loop_gain $voltage $current v(out) v(fb) i(vtian)]
-            lassign [measure::phase_margin $loop] unity margin
-            figure phase_margin_deg $margin
-            figure unity_${case}_${level}_mhz [expr {$unity * 1e-6}]
+        set margins {}
+        foreach winner {1 2 3 4} {
+            lassign [loop_case $folder single_${level}_w$winner grid] unity margin
+            figure phase_margin_single_${level}_w${winner}_deg $margin
+            figure unity_single_${level}_w${winner}_mhz [expr {$unity * 1e-6}]
+            lappend margins $margin
         }
+        figure phase_margin_deg [tcl::mathfunc::min {*}$margins]
+
+        lassign [loop_case $folder tie_$level grid] unity margin
+        figure phase_margin_deg $margin
+        figure unity_tie_${level}_mhz [expr {$unity * 1e-6}]
     }
 }
 
 proc post::psrr {folder} {
-    foreach case {low middle high} {
-        set table [measure::read_table [file join $folder psrr_$case.dat]]
-        set frequency [measure::column $table frequency]
-        figure dc_db [expr {-[measure::db_at $table v(out) [lindex $frequency 0]]}]
-        figure f1mhz_db [expr {-[measure::db_at $table v(out) 1e6]}]
+    set grid {}
+    foreach level {low middle high} {
+        set at_dc {}
+        set at_1mhz {}
+        foreach winner {1 2 3 4} {
+            set name psrr_${level}_w$winner.dat
+            set table [measure::read_table [file join $folder $name]]
+            same_grid grid $table $name
+            set rejection [expr {-[measure::db_at $table v(out) [lindex $grid 0]]}]
+            figure dc_${level}_w${winner}_db $rejection
+            lappend at_dc $rejection
+            set rejection [expr {-[measure::db_at $table v(out) 1e6]}]
+            figure f1mhz_${level}_w${winner}_db $rejection
+            lappend at_1mhz $rejection
+        }
+        figure dc_db [tcl::mathfunc::min {*}$at_dc]
+        figure f1mhz_db [tcl::mathfunc::min {*}$at_1mhz]
     }
 }
 

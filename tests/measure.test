@@ -210,29 +210,34 @@ test margin-2 {the first fall through one counts} -body {
 
 # ---- post scripts
 
-test post-step-1 {settling of both steps} -body {
-    set rows {}
-    for {set i 0} {$i <= 30000} {incr i} {
-        set t [expr {$i * 1e-9}]
-        if {$t < 10e-6} {
-            set source 0.8
-            set out 0.801
-        } elseif {$t < 20e-6} {
-            set source [expr {$t < 10.002e-6 ? 0.8 - 0.5 * ($t - 10e-6) / 2e-9 : 0.3}]
-            # 100 ns time constant down
-            set out [expr {0.301 + 0.5 * exp(-($t - 10e-6) / 100e-9)}]
-        } else {
-            set source [expr {$t < 20.002e-6 ? 0.3 + 0.5 * ($t - 20e-6) / 2e-9 : 0.8}]
-            # 50 ns time constant up
-            set out [expr {0.801 - 0.5 * exp(-($t - 20e-6) / 50e-9)}]
-        }
-        lappend rows [list $t $out $source $source]
-    }
+test post-step-1 {settling of both steps, the same for every winner} -body {
     file mkdir [file join $scratch step]
-    write_table [file join $scratch step step.dat] {time v(out) v(src1) v(in1)} $rows
+    foreach winner {1 2 3 4} {
+        set rows {}
+        for {set i 0} {$i <= 30000} {incr i} {
+            set t [expr {$i * 1e-9}]
+            if {$t < 10e-6} {
+                set source 0.8
+                set out 0.801
+            } elseif {$t < 20e-6} {
+                set source [expr {$t < 10.002e-6 ? 0.8 - 0.5 * ($t - 10e-6) / 2e-9 : 0.3}]
+                # 100 ns time constant down
+                set out [expr {0.301 + 0.5 * exp(-($t - 10e-6) / 100e-9)}]
+            } else {
+                set source [expr {$t < 20.002e-6 ? 0.3 + 0.5 * ($t - 20e-6) / 2e-9 : 0.8}]
+                # 50 ns time constant up
+                set out [expr {0.801 - 0.5 * exp(-($t - 20e-6) / 50e-9)}]
+            }
+            set sources [lrepeat 4 1.5]
+            lset sources [expr {$winner - 1}] $source
+            lappend rows [list $t $out {*}$sources]
+        }
+        write_table [file join $scratch step step_$winner.dat] {time v(out) v(src1) v(src2) v(src3) v(src4)} $rows
+    }
     set figures [capture {post::step [file join $scratch step]}]
-    list [near [lindex $figures 0] [expr {100 * log(250)}] 1.5] [near [lindex $figures 1] [expr {50 * log(250)}] 1.5]
-} -result {1 1}
+    list [llength $figures] [near [lindex $figures end-1] [expr {100 * log(250)}] 1.5] \
+        [near [lindex $figures end] [expr {50 * log(250)}] 1.5]
+} -result {10 1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -259,7 +259,7 @@ test supply-1 {threshold, early level and shift} -body {
         [near [values $figures shift_mv] 1.2 0.03]
 } -result {1 1 1}
 
-# ---- pretrim, psrr and loop
+# ---- pretrim
 
 test pretrim-1 {output minus input 1 at the operating point} -body {
     set folder [folder pretrim1]
@@ -268,65 +268,263 @@ test pretrim-1 {output minus input 1 at the operating point} -body {
     near [values [capture {post::pretrim $folder}] error_mv] 2.1 1e-6
 } -result 1
 
-test psrr-1 {rejection at the lowest frequency and at 1 MHz} -body {
-    set folder [folder psrr1]
+# ---- step: input k steps in step_k.dat
+
+# The winner's source goes from 0.8 V down to 0.3 V at 10 us and up again at
+# 20 us with 2 ns edges, the others hold 1.5 V. OUT follows with time
+# constants 'down' and 'up' in ns, so it settles to 2 mV in tau * ln(250).
+# Samples are 1 ns apart for 2 us after each edge and 50 ns elsewhere.
+# 'stepping' names the input whose source steps, the winner by default.
+proc step_run {folder winner down up {stepping {}}} {
+    if {$stepping eq {}} {
+        set stepping $winner
+    }
     set rows {}
-    foreach f {10 100 1e3 1e4 1e5 1e6 1e7} {
-        # -60 dB flat, rising 20 dB a decade from 10 kHz
-        set magnitude [expr {1e-3 * sqrt(1 + ($f / 1e4) ** 2)}]
-        lappend rows [list $f $magnitude 0.0]
+    for {set n 0} {$n <= 30000} {incr n} {
+        if {$n % 50 != 0 && !($n > 10000 && $n < 12000) && !($n > 20000 && $n < 22000)} continue
+        set t [expr {$n * 1e-9}]
+        if {$n < 10000} {
+            set source 0.8
+            set out 0.8
+        } elseif {$n < 20000} {
+            set source [expr {max(0.3, 0.8 - 0.25 * ($n - 10000))}]
+            set out [expr {0.3 + 0.5 * exp(-($n - 10000.0) / $down)}]
+        } else {
+            set source [expr {min(0.8, 0.3 + 0.25 * ($n - 20000))}]
+            set out [expr {0.8 - 0.5 * exp(-($n - 20000.0) / $up)}]
+        }
+        set sources [lrepeat 4 1.5]
+        lset sources [expr {$stepping - 1}] $source
+        lappend rows [list $t $out {*}$sources]
     }
-    foreach case {low middle high} {
-        write_table [file join $folder psrr_$case.dat] {frequency v(out) v(out)} $rows
+    write_table [file join $folder step_$winner.dat] {time v(out) v(src1) v(src2) v(src3) v(src4)} $rows
+}
+
+# one run a winner, time constants in ns as lists in winner order
+proc step_runs {folder downs ups} {
+    foreach winner {1 2 3 4} down $downs up $ups {
+        step_run $folder $winner $down $up
     }
-    set figures [capture {post::psrr $folder}]
+}
+
+# figures against tau * ln(250), 1 if within 1.5 ns
+proc step_check {figures names taus} {
     set result {}
-    foreach value [concat [values $figures dc_db] [values $figures f1mhz_db]] {
+    foreach name $names tau $taus {
+        foreach value [values $figures $name] {
+            lappend result [near $value [expr {$tau * log(250)}] 1.5]
+        }
+    }
+    return $result
+}
+
+test step-1 {settling of both steps for every winner} -body {
+    set folder [folder step1]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    set figures [capture {post::step $folder}]
+    step_check $figures \
+        {settle_down_w1_ns settle_up_w1_ns settle_down_w2_ns settle_up_w2_ns settle_down_w3_ns settle_up_w3_ns settle_down_w4_ns settle_up_w4_ns} \
+        {40 60 50 45 30 35 45 70}
+} -result {1 1 1 1 1 1 1 1}
+
+test step-2 {the slowest down step from input 2, the slowest up step from input 4} -body {
+    set folder [folder step2]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    set settle [values [capture {post::step $folder}] settle_ns]
+    list [llength $settle] [near [lindex $settle 0] [expr {50 * log(250)}] 1.5] \
+        [near [lindex $settle 1] [expr {70 * log(250)}] 1.5]
+} -result {2 1 1}
+
+test step-3 {the slowest down step from input 4, the slowest up step from input 2} -body {
+    set folder [folder step3]
+    step_runs $folder {40 30 35 55} {60 75 35 45}
+    set settle [values [capture {post::step $folder}] settle_ns]
+    list [llength $settle] [near [lindex $settle 0] [expr {55 * log(250)}] 1.5] \
+        [near [lindex $settle 1] [expr {75 * log(250)}] 1.5]
+} -result {2 1 1}
+
+test step-4 {a missing winner fails} -body {
+    set folder [folder step4]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    file delete [file join $folder step_3.dat]
+    post::step $folder
+} -returnCodes error -match glob -result {no table*step_3.dat}
+
+test step-5 {a garbled winner fails} -body {
+    set folder [folder step5]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    set channel [open [file join $folder step_2.dat] a]
+    puts $channel "3.0001e-05  7.9e-01  1.5  3.0e-01x  1.5  1.5"
+    close $channel
+    post::step $folder
+} -returnCodes error -match glob -result {*step_2.dat line *'3.0e-01x' is not a number}
+
+test step-6 {a run in which another input steps fails} -body {
+    set folder [folder step6]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    step_run $folder 4 45 70 1
+    post::step $folder
+} -returnCodes error -result {step_4.dat: input 1 comes down to the winner's level}
+
+test step-7 {an output that does not follow the step fails} -body {
+    set folder [folder step7]
+    step_runs $folder {40 50 30 45} {60 45 35 70}
+    set table [measure::read_table [file join $folder step_3.dat]]
+    set rows {}
+    foreach t [dict get $table time] source [dict get $table v(src3)] {
+        lappend rows [list $t 0.8 1.5 1.5 $source 1.5]
+    }
+    write_table [file join $folder step_3.dat] {time v(out) v(src1) v(src2) v(src3) v(src4)} $rows
+    post::step $folder
+} -returnCodes error -match glob -result {step_3.dat: OUT moves 0.000 V*}
+
+# ---- psrr: input k the winner in psrr_LEVEL_wK.dat
+
+# Supply ripple at OUT as a rejection in dB: 'dc' up to 10 kHz, falling on a
+# log scale to 'mhz' at 1 MHz and on past it, at 30 degrees so that the
+# imaginary part counts. Each level adds 5 dB at DC and 1 dB at 1 MHz.
+proc psrr_runs {folder dcs mhzs} {
+    foreach level {low middle high} extra {0 1 2} {
+        foreach winner {1 2 3 4} dc $dcs mhz $mhzs {
+            set dc [expr {$dc + 5 * $extra}]
+            set mhz [expr {$mhz + $extra}]
+            set rows {}
+            foreach f {10 100 1e3 1e4 1e5 1e6 1e7} \
+                rejection [list $dc $dc $dc $dc [expr {($dc + $mhz) / 2.0}] $mhz [expr {$mhz - ($dc - $mhz) / 2.0}]] {
+                set magnitude [expr {pow(10, -$rejection / 20.0)}]
+                lappend rows [list $f [expr {$magnitude * cos(acos(-1) / 6)}] [expr {$magnitude * sin(acos(-1) / 6)}]]
+            }
+            write_table [file join $folder psrr_${level}_w$winner.dat] {frequency v(out) v(out)} $rows
+        }
+    }
+}
+
+proc rounded_values {figures name} {
+    set result {}
+    foreach value [values $figures $name] {
         lappend result [format %.1f $value]
     }
+    return $result
+}
+
+test psrr-1 {rejection of every winner at the lowest frequency and at 1 MHz} -body {
+    set folder [folder psrr1]
+    psrr_runs $folder {62 55 60 58} {24 26 23 21}
+    set figures [capture {post::psrr $folder}]
+    set result {}
+    foreach level {low high} {
+        foreach winner {1 2 3 4} {
+            lappend result {*}[rounded_values $figures dc_${level}_w${winner}_db] \
+                {*}[rounded_values $figures f1mhz_${level}_w${winner}_db]
+        }
+    }
     set result
-} -result {60.0 60.0 60.0 20.0 20.0 20.0}
+} -result {62.0 24.0 55.0 26.0 60.0 23.0 58.0 21.0 72.0 26.0 65.0 28.0 70.0 25.0 68.0 23.0}
 
-test psrr-2 {a missing case fails} -body {
+test psrr-2 {the worst at DC from input 2, at 1 MHz from input 4} -body {
     set folder [folder psrr2]
-    write_table [file join $folder psrr_low.dat] {frequency v(out) v(out)} {{10 1e-3 0} {1e6 1e-2 0}}
-    post::psrr $folder
-} -returnCodes error -match glob -result {no table*psrr_middle.dat}
+    psrr_runs $folder {62 55 60 58} {24 26 23 21}
+    set figures [capture {post::psrr $folder}]
+    list [rounded_values $figures dc_db] [rounded_values $figures f1mhz_db]
+} -result {{55.0 60.0 65.0} {21.0 22.0 23.0}}
 
-# six two-pole loops whose margins are known in closed form
+test psrr-3 {the worst at DC from input 4, at 1 MHz from input 2} -body {
+    set folder [folder psrr3]
+    psrr_runs $folder {58 60 62 54} {24 20 23 26}
+    set figures [capture {post::psrr $folder}]
+    list [rounded_values $figures dc_db] [rounded_values $figures f1mhz_db]
+} -result {{54.0 59.0 64.0} {20.0 21.0 22.0}}
+
+test psrr-4 {a missing winner fails} -body {
+    set folder [folder psrr4]
+    psrr_runs $folder {62 55 60 58} {24 26 23 21}
+    file delete [file join $folder psrr_high_w3.dat]
+    post::psrr $folder
+} -returnCodes error -match glob -result {no table*psrr_high_w3.dat}
+
+test psrr-5 {a garbled winner fails} -body {
+    set folder [folder psrr5]
+    psrr_runs $folder {62 55 60 58} {24 26 23 21}
+    set channel [open [file join $folder psrr_middle_w2.dat] a]
+    puts $channel "2e7  1.0e-2"
+    close $channel
+    post::psrr $folder
+} -returnCodes error -match glob -result {*psrr_middle_w2.dat line 9: 2 values under 3 names}
+
+test psrr-6 {a winner cut short fails} -body {
+    set folder [folder psrr6]
+    psrr_runs $folder {62 55 60 58} {24 26 23 21}
+    write_table [file join $folder psrr_low_w4.dat] {frequency v(out) v(out)} {{10 1e-3 0} {100 1e-3 0}}
+    post::psrr $folder
+} -returnCodes error -result {psrr_low_w4.dat has other frequencies than the first case}
+
+# ---- loop: fifteen two-pole loops whose margins are known in closed form
+
 proc loop_cases {folder} {
     file copy -force [file join $::root tests cases tian_loop_cases.sp] $folder
     exec sh -c "cd $folder && ngspice -b tian_loop_cases.sp > tian.log 2>&1"
 }
 
-test loop-1 {phase margin and unity frequency of every case, in the bench's order} -body {
+test loop-1 {margin and unity frequency of every winner and tie, the lowest single margin of each level} -body {
     set folder [folder loop1]
     loop_cases $folder
     set result {}
     foreach figure [capture {post::loop $folder}] {
         lassign $figure name value
-        lappend result $name [format [expr {$name eq "phase_margin_deg" ? "%.0f" : "%.1f"}] $value]
+        lappend result $name [format [expr {[string match *_deg $name] ? "%.0f" : "%.1f"}] $value]
     }
     set result
-} -result {phase_margin_deg 44 unity_single_low_mhz 10.8 phase_margin_deg 50 unity_tie_low_mhz 12.1\
-    phase_margin_deg 57 unity_single_middle_mhz 13.3 phase_margin_deg 64 unity_tie_middle_mhz 14.2\
-    phase_margin_deg 70 unity_single_high_mhz 14.9 phase_margin_deg 75 unity_tie_high_mhz 15.3}
+} -result {phase_margin_single_low_w1_deg 57 unity_single_low_w1_mhz 13.3\
+    phase_margin_single_low_w2_deg 44 unity_single_low_w2_mhz 10.8\
+    phase_margin_single_low_w3_deg 64 unity_single_low_w3_mhz 14.2\
+    phase_margin_single_low_w4_deg 50 unity_single_low_w4_mhz 12.1\
+    phase_margin_deg 44 phase_margin_deg 70 unity_tie_low_mhz 14.9\
+    phase_margin_single_middle_w1_deg 64 unity_single_middle_w1_mhz 14.2\
+    phase_margin_single_middle_w2_deg 70 unity_single_middle_w2_mhz 14.9\
+    phase_margin_single_middle_w3_deg 57 unity_single_middle_w3_mhz 13.3\
+    phase_margin_single_middle_w4_deg 44 unity_single_middle_w4_mhz 10.8\
+    phase_margin_deg 44 phase_margin_deg 75 unity_tie_middle_mhz 15.3\
+    phase_margin_single_high_w1_deg 50 unity_single_high_w1_mhz 12.1\
+    phase_margin_single_high_w2_deg 75 unity_single_high_w2_mhz 15.3\
+    phase_margin_single_high_w3_deg 70 unity_single_high_w3_mhz 14.9\
+    phase_margin_single_high_w4_deg 64 unity_single_high_w4_mhz 14.2\
+    phase_margin_deg 50 phase_margin_deg 57 unity_tie_high_mhz 13.3}
 
-test loop-2 {a missing case fails} -body {
+test loop-2 {a missing winner fails} -body {
     set folder [folder loop2]
     loop_cases $folder
-    file delete [file join $folder loop_tie_high_current.dat]
+    file delete [file join $folder loop_single_middle_w3_current.dat]
     post::loop $folder
-} -returnCodes error -match glob -result {no table*loop_tie_high_current.dat}
+} -returnCodes error -match glob -result {no table*loop_single_middle_w3_current.dat}
 
-test loop-3 {a garbled case fails} -body {
+test loop-3 {a garbled winner fails} -body {
     set folder [folder loop3]
     loop_cases $folder
-    set channel [open [file join $folder loop_single_middle_voltage.dat] a]
+    set channel [open [file join $folder loop_single_high_w4_voltage.dat] a]
     puts $channel "1.0e9 nan 0 0 0"
     close $channel
     post::loop $folder
-} -returnCodes error -match glob -result {*'nan' is not a number}
+} -returnCodes error -match glob -result {*loop_single_high_w4_voltage.dat line *'nan' is not a number}
+
+test loop-4 {a winner cut short fails} -body {
+    set folder [folder loop4]
+    loop_cases $folder
+    foreach injection {voltage current} {
+        set path [file join $folder loop_single_low_w3_$injection.dat]
+        set lines [split [string trim [measure::read_text $path]] "\n"]
+        set channel [open $path w]
+        puts $channel [join [lrange $lines 0 end-20] "\n"]
+        close $channel
+    }
+    post::loop $folder
+} -returnCodes error -result {loop_single_low_w3_voltage.dat has other frequencies than the first case}
+
+test loop-5 {a tie missing fails} -body {
+    set folder [folder loop5]
+    loop_cases $folder
+    file delete [file join $folder loop_tie_high_voltage.dat]
+    post::loop $folder
+} -returnCodes error -match glob -result {no table*loop_tie_high_voltage.dat}
 
 # ---- trim: one staircase of every code of every input
 
