@@ -214,7 +214,9 @@ test post-step-1 {settling of both steps, the same for every winner} -body {
     file mkdir [file join $scratch step]
     foreach winner {1 2 3 4} {
         set rows {}
+        # 1 ns samples for 1 us after each edge, 50 ns elsewhere
         for {set i 0} {$i <= 30000} {incr i} {
+            if {$i % 50 != 0 && !($i > 10000 && $i < 11000) && !($i > 20000 && $i < 21000)} continue
             set t [expr {$i * 1e-9}]
             if {$t < 10e-6} {
                 set source 0.8

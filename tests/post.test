@@ -273,7 +273,7 @@ test pretrim-1 {output minus input 1 at the operating point} -body {
 # The winner's source goes from 0.8 V down to 0.3 V at 10 us and up again at
 # 20 us with 2 ns edges, the others hold 1.5 V. OUT follows with time
 # constants 'down' and 'up' in ns, so it settles to 2 mV in tau * ln(250).
-# Samples are 1 ns apart for 2 us after each edge and 50 ns elsewhere.
+# Samples are 1 ns apart for 600 ns after each edge and 50 ns elsewhere.
 # 'stepping' names the input whose source steps, the winner by default.
 proc step_run {folder winner down up {stepping {}}} {
     if {$stepping eq {}} {
@@ -281,7 +281,7 @@ proc step_run {folder winner down up {stepping {}}} {
     }
     set rows {}
     for {set n 0} {$n <= 30000} {incr n} {
-        if {$n % 50 != 0 && !($n > 10000 && $n < 12000) && !($n > 20000 && $n < 22000)} continue
+        if {$n % 50 != 0 && !($n > 10000 && $n < 10600) && !($n > 20000 && $n < 20600)} continue
         set t [expr {$n * 1e-9}]
         if {$n < 10000} {
             set source 0.8
