@@ -187,17 +187,6 @@ C {lab_pin.sym} -180 650 0 1 {name=l139 lab=S1}
 C {lab_pin.sym} -220 680 0 0 {name=l140 lab=IBIAS}
 C {lab_pin.sym} -180 710 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} -180 680 0 1 {name=l142 lab=VSS}
-T {hysteresis} -40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mhsw l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l143 lab=S1}
-C {lab_pin.sym} -20 600 0 0 {name=l144 lab=S1B}
-C {lab_pin.sym} 20 630 0 1 {name=l145 lab=NH}
-C {lab_pin.sym} 20 600 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=Mhys l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l147 lab=NH}
-C {lab_pin.sym} -20 700 0 0 {name=l148 lab=IBIAS}
-C {lab_pin.sym} 20 730 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 20 700 0 1 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 580 0 0 {name=Mi1p l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 550 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 180 580 0 0 {name=l152 lab=S1}
@@ -245,13 +234,11 @@ C {lab_pin.sym} 780 650 0 1 {name=l183 lab=BIAS_OK}
 C {lab_pin.sym} 740 680 0 0 {name=l184 lab=NOK}
 C {lab_pin.sym} 780 710 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 780 680 0 1 {name=l186 lab=VSS}
-T {S1 filter} 160 520 0 0 0.2 0.2 {}
-T {About 14 fF sets how fast the hysteresis loop snaps once S1 trips.} 160 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Cs1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 1 {name=l400 lab=S1}
 C {lab_pin.sym} 200 630 0 1 {name=l401 lab=VSS}
 T {S1 load} 160 820 0 0 0.2 0.2 {}
-T {Between two long current sources S1 had only C/h of conductance, and Newton iterates ran away to hundreds of volts at the trip. Rs1 ties it to the threshold of a replica of the first inverter, so S1 sees 2 uS and rests where the inverter switches.} 160 845 0 0 0.2 0.2 {}
+T {Between two long current sources S1 had only C/h of conductance, and Newton iterates ran away to hundreds of volts at the trip. Rs1 ties it to the threshold of a replica of the first inverter, so S1 sees 2 uS and rests where the inverter switches. The detector has no hysteresis: with its switch from S1B back to S1 the loop regenerated with a singular Jacobian at the time step the benches use. The sequencer restarts whenever BIAS_OK falls, so a trip that chatters only delays calibration.} 160 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=Mvmp l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l402 lab=VDD}
 C {lab_pin.sym} 180 900 0 0 {name=l403 lab=VM}
@@ -265,3 +252,4 @@ C {lab_pin.sym} 220 1000 0 1 {name=l409 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 400 950 0 0 {name=Rs1 w=0.5u l=184u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 920 0 1 {name=l410 lab=S1}
 C {lab_pin.sym} 400 980 0 1 {name=l411 lab=VM}
+T {S1 filter} 160 520 0 0 0.2 0.2 {}
