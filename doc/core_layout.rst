@@ -55,7 +55,7 @@ gate voltage than a 2 um one (tt), so a winning branch node sits about 9 mV
 above the diode, and its mirror sees that much more drain voltage than the
 diode. With 2 um long devices that is a static error, which calibration
 removes; the extracted core's follower error (core_error) stays within
-0.12 mV.
+0.12 mV in the whole run of commit 1a28d19.
 
 The mirrors' second moments about the axis differ (from 29 um2 for mirror 1 to
 262 um2 for mirror 4), because two fingers in rows at different distances
@@ -109,7 +109,7 @@ Guard rings and latch-up
 
 A p+ ring surrounds the NMOS block, with a bar between the cluster and the
 clamps, so that the clamps' N+ at VDD has p+ between it and the n-well. An n+
-ring runs inside the n-well's edge. ``make rules`` (scripts/rules.tcl) measures
-17.7 um as the worst distance from N+ outside a well to a substrate tie
+ring runs inside the n-well's edge. ``make rules`` (scripts/rules.tcl), in the
+whole run of commit 1a28d19, measures 17.7 um as the worst distance from N+ outside a well to a substrate tie
 (LU.b, limit 20 um), at the middle of the cluster, and no wide-metal spacing
 violation. KLayout's rule deck, run by the core's sign-off, covers the rest.

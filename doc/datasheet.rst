@@ -29,9 +29,10 @@ four inputs and the output device, whose gate is OUT. Each input branch
 compares its current with the output device's through an NMOS mirror, and only
 the winning branch turns on its device of the merged common-source stage with
 active load (MCSAL), which pulls OUT against a 50 uA source. Each MCSAL device
-is 25 copies of the mirror diode, so a winning branch node sits at the diode's
-voltage and the mirror copies exactly, and a tie of two or four inputs barely
-moves the output. A weak clamp holds each losing branch node below the MCSAL
+has 25 times the mirror diode's width for 25 times its current, so a winning
+branch node sits at the diode's voltage (9 mV above it at typical, since the
+diode's fingers are 1 um wide and the MCSAL's 2 um), the mirror copies
+closely, and a tie of two or four inputs barely moves the output. A weak clamp holds each losing branch node below the MCSAL
 threshold, so that a new winner takes over quickly.
 
 Each input's offset is cancelled by a signed trim current through a 10 kOhm
@@ -116,7 +117,7 @@ Calibration sequence
 --------------------
 
 Calibration begins when RST_N is high and BIAS_OK, which needs the bias
-current and about 2.7 V on VDD, has been high for ten clocks. Then each input
+current and about 2.6 V on VDD, has been high for ten clocks. Then each input
 is trimmed in turn.
 
 .. list-table::
@@ -147,15 +148,15 @@ A trim is applied at the clock's rising edge, the latch fires at the falling
 edge 500 ns later, and the decision is read at the next rising edge. A fall of
 BIAS_OK at any time clears the trims and starts the sequence again. That makes
 68 clocks from BIAS_OK to CAL_DONE. The sequencer bench, which releases
-RST_N a quarter period after a clock edge, counts 76 from that release, the
+RST_N a quarter period after a clock edge, counts 75 from that release, the
 rise of BIAS_OK included, within the 100 that the specification allows.
 
 Results
 -------
 
-Every figure in this section comes from the whole sign-off run of commit
-16ba02d, made by ``.ci/run`` on a clean clone with an empty HOME in 42 minutes
-on eight cores. The transistor figures simulate the extracted layout of
+Every figure in this section's tables comes from the whole sign-off run of
+commit 1a28d19, made by ``.ci/run`` on a clean clone with an empty HOME in 46
+minutes on eight cores. The transistor figures simulate the extracted layout of
 dhomax_core with every other cell on its schematic, with junction areas and
 estimated wire loads. The model figures come from the
 Verilog-A model with parameters taken at the same corner. The limits are those
@@ -172,39 +173,39 @@ of the specification.
      - fast
    * - error, moving inputs after calibration (mV)
      - ±3
-     - -0.18 to 0.66
-     - -0.16 to 0.63
-     - -0.22 to 0.69
+     - -0.81 to 0.04
+     - -0.80 to -0.01
+     - -0.21 to 0.72
    * - static error, 0.3 to 1.5 V, seeds 1 and 2 (mV)
      - ±3 (stretch ±1.5)
-     - -0.40 to 0.33
-     - -0.44 to 0.39
-     - -0.44 to 0.40
+     - -0.46 to 0.28
+     - -0.49 to 0.24
+     - -0.33 to 0.37
    * - shift from one winner to a tie of two or four (mV)
      - ±2
+     - -0.28 to -0.17
      - -0.23 to -0.14
-     - -0.18 to -0.11
-     - -0.33 to -0.19
+     - -0.37 to -0.22
    * - settling of a 0.5 V step to 2 mV (ns)
      - 500
-     - 217 to 263
-     - 218 to 257
-     - 227 to 259
+     - 205 to 288
+     - 197 to 282
+     - 207 to 288
    * - phase margin, 2 pF (deg)
      - 55
-     - 70.9 to 78.9
-     - 76.3 to 82.0
-     - 64.8 to 75.1
+     - 70.5 to 78.9
+     - 76.0 to 82.3
+     - 64.2 to 74.9
    * - supply rejection at DC (dB)
      - 50
-     - 107.7 to 120.9
-     - 98.5 to 149.7
-     - 97.0 to 105.8
+     - 102.6 to 111.5
+     - 95.5 to 105.1
+     - 98.1 to 103.1
    * - supply rejection at 1 MHz (dB)
      - 20 (stretch 30)
-     - 45.6 to 46.7
-     - 45.3 to 46.7
-     - 45.1 to 45.6
+     - 46.0 to 47.2
+     - 45.5 to 46.9
+     - 46.0 to 46.5
    * - trim range, largest code each way (mV)
      - at least 15
      - 20.4 to 20.5
@@ -217,9 +218,9 @@ of the specification.
      - 0.640
    * - VDD where BIAS_OK rises (V)
      - 2.9
-     - 2.72
-     - 2.79
-     - 2.67
+     - 2.62
+     - 2.71
+     - 2.54
    * - wrong comparator decisions from power-up
      - 0
      - 0 of 18
@@ -227,14 +228,15 @@ of the specification.
      - 0 of 18
    * - power after calibration (mW)
      - 0.6
-     - 0.289
+     - 0.295
      -
      -
 
-The winner sits at 0.3, 0.9 and 1.5 V in the phase margin, supply rejection
-and trim rows, alone and in a four-way tie in the phase margin row. Without
-mismatch the pre-trim error of input 1 at 0.9 V is 0.03 mV, and over 40
-mismatch seeds at typical its mean ± 3 sigma is -8.54 to 6.83 mV, inside the
+Each input in turn is the single winner in the settling, phase margin and
+supply rejection rows. The winner sits at 0.3, 0.9 and 1.5 V in the phase
+margin, supply rejection and trim rows, and the phase margin row adds a
+four-way tie at each level. Over 40 mismatch seeds at typical the pre-trim
+error of input 1 at 0.9 V has a mean ± 3 sigma of -7.01 to 8.12 mV, inside the
 trim range.
 
 The sequencer bench drives dhomax_seq against the model, and finds no failed
@@ -283,11 +285,13 @@ Plots
 
 .. figure:: dhomax_core_layout.png
 
-   The drawn dhomax_core, 3895 um2.
+   The drawn dhomax_core, 5715 um2 (Core layout).
 
 Each plot is drawn by ``make datasheet-plots`` (scripts/datasheet_plots.tcl
 with gnuplot) from the folders of a whole sign-off run and of the records, and
-doc/plots/captions.txt, written with them, names the run of each.
+doc/plots/captions.txt, written with them, names the run of each. The plots
+above were not redrawn for the run of commit 1a28d19, so they show the earlier
+core layout and detector of the run that their captions name.
 
 Model
 -----
@@ -303,7 +307,9 @@ records of Model records, all run on a clean clone of commit 75fd58e. The
 transistor runs simulate the schematic cells with the extracted dhomax_core.
 Every row of the table but the first is a transistor figure that the model
 takes as a parameter, and the first row compares the model with the
-transistors.
+transistors. In the whole run of commit 1a28d19, on the present core and
+detector, that comparison (model_match) gave 0.36, 0.33 and 0.45 mV at
+typical, slow and fast.
 
 .. list-table:: Model parameters and agreement
    :header-rows: 1

@@ -43,7 +43,8 @@ Time step too small at IBIAS during the supply ramp
 BIAS_OK threshold near its limit
    A hysteresis current of 0.25 uA put the rising threshold at 2.85 V at fs and
    125 C, close to the 2.9 V allowed. At 0.15 uA the rising threshold is 2.64 to
-   2.79 V over the corners and crossings.
+   2.79 V over the corners and crossings. The detector has had no hysteresis
+   since its trip stopped a run (Benches).
 
 Comparator
 ----------
@@ -336,15 +337,15 @@ Operating point at zero supply (fixed)
    2.79 V and IBIAS at 93 % of its value. A copy of that deck that saved the
    BIAS_OK detector's nodes showed S1 at 1.03 V and rising, and S1B starting
    to fall, so the step that failed crossed the detector's trip. The note on
-   the detector's trip below gives the cause, and the item stays in the
-   pending list (bias_ok_snap). With the bias in regulation before the trip,
-   as in every whole run before, the first 30 us of the slow function run
+   the detector's trip below gives the cause and the fix. With the bias in
+   regulation before the trip, as in every whole run before, the first
+   30 us of the slow function run
    and of both slow static runs went through, BIAS_OK rising at 2.85 V on
    the 20 us ramp. The supply bench still starts with IBIAS and the
    references on while VDD is at 0 V, since it models a late VDD beside an
    early reference.
 
-Newton runs away at the BIAS_OK detector's trip (avoided, not fixed)
+Newton runs away at the BIAS_OK detector's trip (fixed)
    With the first PWL clock, the fixed-input benches' comparator clock, held
    low, still listed a corner every half microsecond for 400 us. That cost
    the supply bench time (307 s at typical against 52 s before), and in the
@@ -371,13 +372,37 @@ Newton runs away at the BIAS_OK detector's trip (avoided, not fixed)
    (up to 1 pF each) did not stop the runaway iterates, and a resistor
    from S1 to VSS large enough to do so kept BIAS_OK from rising.
 
-   The fix is a detector whose trip node has a defined conductance, and it
-   is not made yet (pending, bias_ok_snap). Until then the benches keep the
-   time points of every earlier whole run: the fixed-input benches' clock
-   has its first rise at 1 us and no further corner inside a run that needs
-   no clock, as the PULSE source had, and the supply bench then ran through
-   at all three corners (`signoff sim`, schematic cells with the extracted
-   core). That avoids the stop, it does not fix it.
+   For a while the benches kept the time points of every earlier whole run:
+   the fixed-input benches' clock has its first rise at 1 us and no further
+   corner inside a run that needs no clock, as the PULSE source had. That
+   avoided the stop without fixing it, and the new core layout of commit
+   16e1f1c, whose extraction moved the time points, brought it back: in
+   that commit's whole run the slow supply run stopped at 931.24 us, with
+   VDD at 2.79 V.
+
+   The first fix gave S1 a defined conductance. A 500 kOhm rhigh resistor
+   ties it to a replica of the first inverter, biased at its own switching
+   threshold, and the first inverter and its replica are 0.3u/10u devices so
+   that the replica draws about 1 uA (0.8 uA at typical). At the trip S1
+   sees 2 uS, against 14 to 140 nS of C/h, and rests where the inverter
+   switches, so the trip current is unchanged. The slow supply run that had
+   stopped then ran through (`signoff sim`, schematic cells with the
+   extracted core, BIAS_OK at 2.789 V). In the whole run of commit e3ee68d,
+   though, the slow tie run stopped in the same way at 18.70 us, VDD at
+   2.80 V, with S1 at 1.222 V against the replica's 1.225 V and S1B falling.
+
+   That pointed at the hysteresis loop rather than at S1 alone. The switch
+   from S1B back to S1 closes a loop whose gain near the trip is the first
+   inverter's gain times 0.15 uA over the node's conductance, far above one,
+   so within the snap the Jacobian is singular at any time step that the
+   benches use. A copy of the stopped deck ran through 25 us with the
+   hysteresis switch's gate tied low, and ran through as well with 100 kOhm
+   in place of 500 kOhm or with 75 fF more on S1B, each of which shrinks the
+   loop. The detector now has no hysteresis. The sequencer already restarts
+   whenever BIAS_OK falls, so a trip that chatters on a noisy supply only
+   delays calibration. The same deck with the new cell ran through 25 us, and
+   the slow supply run put BIAS_OK at 2.707 V (`signoff sim`, schematic
+   cells with the extracted core).
 
 Pretrim operating points that do not converge (fixed)
    In the whole run of commit a6b86a7 the pretrim operating point of mismatch

@@ -266,7 +266,7 @@ row says that it is not made yet.
        regulation once VDD passes 2 V, so the bench starts from 0 V
        everywhere. The same sources rising linearly to the end of the ramp
        stopped the static seed-1 run at slow at the BIAS_OK detector's snap,
-       which stays in the pending list (bias_ok_snap).
+       which the detector's fix of case 37 removed.
      - the operating points of the calibrating runs in the whole run named in
        the README, none of which needs gmin stepping or the fallback
    * - 26
@@ -338,7 +338,7 @@ row says that it is not made yet.
      - The fixed-input benches' clock rises first at 1 us and, in a bench
        that needs no clock, has no further corner inside the run, as the
        PULSE source had. That avoids the stop. A detector whose trip node has
-       a defined conductance is not made yet (pending, bias_ok_snap).
+       a defined conductance came later (case 37).
      - supply bench at every corner in the whole run named in the README
    * - 32
      - The mirror diode was matched to no branch. It sat alone between
@@ -395,3 +395,19 @@ row says that it is not made yet.
        beside the input array for LU.a.
      - DRC and LVS of the core's sign-off and `make rules` (LU.b 17.7 um) in
        the whole run named in the README
+   * - 37
+     - The time points that avoided the BIAS_OK detector's runaway (case 31)
+       moved with the new core extraction, and the slow supply run of the
+       whole run of commit 16e1f1c stopped with 'timestep too small' at
+       931.24 us, VDD at 2.79 V, where BIAS_OK rises. With S1 tied through
+       500 kOhm to a replica of the first inverter's threshold, the slow tie
+       run of the whole run of commit e3ee68d stopped at 18.70 us in the
+       same trip.
+     - serious
+     - S1 keeps its 500 kOhm (rhigh) to the replica, so it has 2 uS of
+       conductance at the trip, and the hysteresis switch from S1B back to
+       S1 is gone, since its loop regenerated with a singular Jacobian at the
+       benches' time steps. The sequencer's restart on a falling BIAS_OK
+       takes the place of hysteresis (Design failures, Benches).
+     - supply bench at every corner, and the calibrating benches, in the
+       whole run named in the README
