@@ -51,7 +51,8 @@ ones.
 
 The diode and the mirrors are therefore two 1 um fingers each in the
 schematic too. At equal current density a 1 um finger needs about 9 mV less
-gate voltage than a 2 um one (tt), so a winning branch node sits about 9 mV
+gate voltage than a 2 um one (a DC run of single sg13_hv_nmos devices at tt,
+2 uA per 2 um, outside the project's benches), so a winning branch node sits about 9 mV
 above the diode, and its mirror sees that much more drain voltage than the
 diode. With 2 um long devices that is a static error, which calibration
 removes; the extracted core's follower error (core_error) stays within

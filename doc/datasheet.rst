@@ -30,7 +30,7 @@ compares its current with the output device's through an NMOS mirror, and only
 the winning branch turns on its device of the merged common-source stage with
 active load (MCSAL), which pulls OUT against a 50 uA source. Each MCSAL device
 has 25 times the mirror diode's width for 25 times its current, so a winning
-branch node sits at the diode's voltage (9 mV above it at typical, since the
+branch node sits at the diode's voltage (about 9 mV above it at typical, Core layout, since the
 diode's fingers are 1 um wide and the MCSAL's 2 um), the mirror copies
 closely, and a tie of two or four inputs barely moves the output. A weak clamp holds each losing branch node below the MCSAL
 threshold, so that a new winner takes over quickly.

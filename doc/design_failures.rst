@@ -395,7 +395,9 @@ Newton runs away at the BIAS_OK detector's trip (fixed)
    from S1B back to S1 closes a loop whose gain near the trip is the first
    inverter's gain times 0.15 uA over the node's conductance, far above one,
    so within the snap the Jacobian is singular at any time step that the
-   benches use. A copy of the stopped deck ran through 25 us with the
+   benches use. A copy of the stopped deck (a debugging copy outside the
+   project: schematic cells of commit e3ee68d with the extracted core) ran
+   through 25 us with the
    hysteresis switch's gate tied low, and ran through as well with 100 kOhm
    in place of 500 kOhm or with 75 fF more on S1B, each of which shrinks the
    loop. The detector now has no hysteresis. The sequencer already restarts

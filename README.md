@@ -29,7 +29,7 @@ device, whose gate is OUT. Each input branch compares its current with the outpu
 device's through an NMOS mirror, and only the winning branch turns on its MCSAL
 device, which pulls OUT against a 50 uA source. Each MCSAL device has 25 times the
 mirror diode's width and carries 25 times its current, so a winning branch node sits
-at the diode's voltage (9 mV above it, from the diode's narrower fingers), the branch
+at the diode's voltage (about 9 mV above it at tt, from the diode's narrower fingers, Core layout), the branch
 mirror copies closely, and ties of two or four inputs barely move the output. A weak clamp holds each losing branch node
 0.3 to 0.5 V below the MCSAL threshold, so a new winner takes over quickly.
 
